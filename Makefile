@@ -1,0 +1,37 @@
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+
+.PHONY: all netlists check tests spectrum-test signoff sim devices clean
+
+all: netlists trim-lint trim-synth build/trim/felbiquad_trim_cosim.vvp
+
+include rtl/trim.mk
+
+# generated netlists must equal their generators' output
+netlists:
+	@mkdir -p build
+	$(PYTHON) scripts/gen_dac.py > build/felbiquad_dac.spice
+	diff -u design/felbiquad_dac.spice build/felbiquad_dac.spice
+
+spectrum-test:
+	$(PYTHON) -m pytest -q tests/spectrum
+
+tests: spectrum-test trim-test trim-reset trim-cosim
+
+signoff: all
+	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+		echo "== signoff run $$config"; $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+check: all tests signoff
+
+# the whole filter at typical: thd, passband and stopband from power-up
+sim: all
+	$(SIGNOFF) sim signoff/felbiquad.toml thd --corner tt --samples 0
+	$(SIGNOFF) sim signoff/felbiquad.toml function --corner tt
+
+devices:
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/felbiquad.toml devices --corner $$corner; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+* testbench fixture: supplies, bias current, trim pins, tester drive, the macro and its adc load
+.param code=32 samp=1 amp=1.0 fin=1k acin=1 vstart={vdd} istart=1u tramp=10u
+
+* supplies and bench current
+vdd vdd 0 dc {vstart} pwl(0 {vstart} {tramp} {vdd})
+vddl vddl 0 dc {1.2*vstart/vdd} pwl(0 {1.2*vstart/vdd} {tramp} 1.2)
+ib 0 ibias dc {istart} pwl(0 {istart} {tramp} 1u)
+rib ibias 0 100meg
+cib ibias 0 1p
+
+* starting guesses only: from all nodes at zero the 1 ua into the ibias pin can stall the operating point
+.nodeset v(ibias)=1.6 v(vcm)=2.0 v(outp)=2.0 v(outn)=2.0
+
+* trim pins through 1 kohm, driven by the code sources or the trim engine
+rt0 t0 trim0 1k
+rt1 t1 trim1 1k
+rt2 t2 trim2 1k
+rt3 t3 trim3 1k
+rt4 t4 trim4 1k
+rt5 t5 trim5 1k
+
+* tester drive: a buffered copy of vcm plus the differential tone, 10 kohm a side
+ecm vcms 0 vcm 0 1
+vsig d 0 dc 0 ac {acin} sin(0 {amp/2} {fin})
+esp sp vcms d 0 0.5
+esn sn vcms d 0 -0.5
+rsp sp inp 10k
+rsn sn inn 10k
+
+
+* adc sampler: tracks half of each 40 ks/s period into 1 pf, reset to vcm while holding
+vtrk trk 0 pulse({vdd*samp} 0 12.5u 20n 20n 12.46u 25u)
+vtrkb trkb 0 pulse({vdd*(1-samp)} {vdd} 12.5u 20n 20n 12.46u 25u)
+vhld hld 0 pulse({vdd*(1-samp)} {vdd} 12.56u 20n 20n 12.34u 25u)
+vhldb hldb 0 pulse({vdd*samp} 0 12.56u 20n 20n 12.34u 25u)
+xadcp vdd outp trk trkb hld hldb vcms adc_side
+xadcn vdd outn trk trkb hld hldb vcms adc_side
+
+.subckt adc_side vdd in trk trkb hld hldb ref
+xtn in trk s 0 sg13_hv_nmos w=2u l=0.45u
+xtp in trkb s vdd sg13_hv_pmos w=2u l=0.45u
+xcs s 0 cap_cmim w=25.8u l=25.8u
+xrn s hld ref 0 sg13_hv_nmos w=1u l=0.45u
+xrp s hldb ref vdd sg13_hv_pmos w=1u l=0.45u
+.ends

@@ -1,0 +1,13 @@
+* 1 khz record over the last two periods, for the thd post script
+.control
+save v(outp) v(outn) v(inp) v(inn) v(xdut.xcore.n1p) v(xdut.xcore.n1n)
+tran 0.5u 4m 1.9m 1u
+let outd = v(outp)-v(outn)
+let ind = v(inp)-v(inn)
+let cm1 = (v(xdut.xcore.n1p)+v(xdut.xcore.n1n))/2
+let cm2 = (v(outp)+v(outn))/2
+linearize outd ind cm1 cm2
+set wr_vecnames
+set wr_singlescale
+wrdata record.txt outd ind cm1 cm2
+.endc

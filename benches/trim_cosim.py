@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""Production trim on the transistor filter: the engine runs under d_cosim, then .ac at the code it returns."""
+
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.getcwd()
+WORK = os.environ["SIGNOFF_DIR"]
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+STOP = 3.1e-3
+
+FILTER = f"""
+.include {HEADER}
+.include {NETLIST}
+.include {ROOT}/design/felbiquad.spice
+.include {ROOT}/benches/fixture.inc
+xdut vdd 0 vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 felbiquad
+"""
+
+# the tester's comparators slice the tone and the differential output at zero; its clock is made
+# inside the wrapper, so no clock edge sets an analog breakpoint
+SEARCH = FILTER + f"""
+.param fin=10k amp=1.0
+eout od 0 outp outn 1
+acomp [d od] [in_sign out_sign] comparator
+.model comparator adc_bridge in_low=0 in_high=0
+atrim [in_sign out_sign] [s5 s4 s3 s2 s1 s0 sdone sfail] engine
+.model engine d_cosim simulation="ivlng" sim_args=["{ROOT}/build/trim/felbiquad_trim_cosim.vvp"]
+abits [s5 s4 s3 s2 s1 s0 sdone sfail] [t5 t4 t3 t2 t1 t0 done fail] bits
+.model bits dac_bridge out_low=0 out_high=1.2 t_rise=2n t_fall=2n
+.control
+save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(done) v(fail)
+tran 100n {STOP} 0 100n
+rusage time tranpoints
+let code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5
+  meas tran level find v(t$bit) at={STOP - 20e-6}
+  let code = code + weight*(level gt 0.6)
+  let weight = 2*weight
+end
+meas tran engine_done find v(done) at={STOP - 20e-6}
+meas tran engine_fail find v(fail) at={STOP - 20e-6}
+print code
+.endc
+.end
+"""
+
+CUTOFF = FILTER + """
+.include {root}/benches/code.inc
+.param code={code}
+.include {root}/benches/cutoff.inc
+.end
+"""
+
+
+def ngspice(name, text):
+    path = os.path.join(WORK, name)
+    with open(path, "w") as handle:
+        handle.write(f"{name}\n{text}")
+    result = subprocess.run(["ngspice", "-b", path], cwd=WORK, capture_output=True, text=True)
+    with open(path + ".log", "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*(Error|error:)|simulation\(s\) aborted|Timestep too small",
+                                           result.stdout + result.stderr, re.M):
+        raise SystemExit(f"trim_cosim.py: {name} failed, see {path}.log")
+    return result.stdout
+
+
+def value(output, name):
+    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", output, re.M)
+    if not found:
+        raise SystemExit(f"trim_cosim.py: no {name} in the simulation's output")
+    return float(found[-1])
+
+
+def main():
+    output = ngspice("search.sp", SEARCH)
+    done, fail, code = value(output, "engine_done"), value(output, "engine_fail"), round(value(output, "code"))
+    points = re.findall(r"(?:tranpoints|Transient timepoints)\s*=\s*(\S+)", output)
+    seconds = re.findall(r"Total analysis time \(seconds\)\s*=\s*(\S+)", output)
+    print(f"trim_code = {code}")
+    for name, found in (("trim_points", points), ("trim_seconds", seconds)):
+        if found:
+            print(f"{name} = {found[-1]}")
+    if fail > 0.6 or done < 0.6:
+        raise SystemExit(f"trim_cosim.py: the engine ended with done {done:.2f} V and fail {fail:.2f} V")
+    output = ngspice("cutoff.sp", CUTOFF.format(root=ROOT, code=code))
+    for cutoff in re.findall(r"^\s*cutoff_hz\s*=\s*(\S+)", output, re.M):
+        print(f"cutoff_hz = {float(cutoff):.1f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was read against the specification in independent readings that worked concrete cases
+through it, and each finding below changed the plan before any design work. The later changes made
+while building the first cut were read the same way (rows C1 and on). The result column names the run
+that covers each row and whether it is schematic or model. Every run named here is a testbench of
+``signoff/felbiquad.toml`` run at one corner with ``signoff sim``, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run and its result now
+   * - R1
+     - Tail-less cells feed common mode forward with the full g, so the common-mode loop through Gm2,
+       Gm3 and Gm4 is positive and latches toward vdd at power-up.
+     - high
+     - Each cell cancels its own common-mode current: half-size PMOS slaves, one to its own output and
+       one through an NMOS mirror to the opposite output. The CMFB only trims mirror mismatch.
+     - ``startup`` from every node at 0 V, codes 0, 32 and 63: at most 0.97 mV from vcm at tt
+       (schematic). ``cmfb`` with all four cells: 89.0 to 89.7 degrees at the trimmed code and code
+       63 at tt (schematic). Code 63 at 0 C is the ``cmfb`` run at ss_cold.
+   * - R2
+     - The square law's 2 kHz common-mode current gives 74 to 120 mV of ripple and HD3 near -20 dBc.
+     - high
+     - The cancellation of R1, ripple held under 3 mV at 1.0 Vpp.
+     - ``thd`` prints the ripple at both nodes: 0.96 mV and 0.62 mV at tt (schematic), after fix C3.
+   * - R3
+     - An auxiliary pair at a fifth of the main current cuts one side off for most of the cycle and
+       adds distortion.
+     - high
+     - The auxiliary pair carries 2.5% of the main current, sized from a DC-sweep fit.
+     - ``gm_dc`` fits the main pair alone and with the auxiliary pair: cubic ratio 0.047 / 0.108 /
+       0.386 at tt / ss_cold / ff_hot (schematic). The recorded THD against auxiliary weight (none,
+       design, four times) has not been run yet and stands in ``signoff/pending``.
+   * - R4
+     - A clock coherent with the tone and rising edges only give a trim error of 1.7% and 1% per mV of
+       offset.
+     - high
+     - 2.5625 MHz clock, rising and falling delays summed, 1.0 Vpp tone, cutoff checked with the
+       sampler on and off.
+     - ``make trim-test``: offsets of +5 mV and -5 mV and fractional delays in both orders pass (24
+       passed, 1 failed, the failure a listed miss of the two-period setting). ``trim`` on the
+       transistor filter at each process corner.
+   * - R5
+     - An inverted or swapped comparator, or a part out of range, ends in done with code 63, and c+1
+       wraps to 0.
+     - high
+     - Straddle acceptance within half a quarter period, fail otherwise or on a missing edge, c+1 never
+       formed in six bits.
+     - ``make trim-test``: inverted, swapped, stuck and out-of-range cases end in fail, codes 1, 32
+       and 62 in done.
+   * - R6
+     - A ngspice clock with real edges costs 150,000 to 340,000 time points a trim.
+     - medium
+     - Tester clock made inside the Verilog wrapper, two settling and two measuring periods a code,
+       trim_ac for mismatch samples.
+     - Pilot on the ideal stand-in (``make trim-pilot``): 18,031 points, 2.3 s. ``trim`` on the
+       transistor filter at tt: 55,478 points, 521 s of analysis (schematic).
+   * - R7
+     - At the output peak the PMOS slave carries 2.4 to 2.6 times its bias and its cascode runs out of
+       room at 3.0 V, ss, 0 C.
+     - high
+     - Slaves and cascodes in moderate inversion, g = 4 uS, the saturation condition locked as a row.
+     - ``headroom`` at ss_cold: 107 mV least margin (schematic). ``noise``: 67.5 uVrms at tt
+       (schematic).
+   * - R8
+     - The plan's CI time was understated.
+     - medium
+     - Budget recomputed at about 120 CPU-minutes.
+     - Wall time of the whole ``.ci/run`` is recorded in the README.
+   * - C1
+     - The composite pair of long hv devices is expansive at every overdrive the supply allows, so the
+       expansive auxiliary pair cannot cancel it.
+     - high
+     - 35 kOhm rppd between the sources of each main pair, as in the reference paper's source
+       resistance, and the same in the bias replica.
+     - ``gm_dc``: main pair compressive, cubic ratio as in R3 (schematic).
+   * - C2
+     - A fixed trim source of 61 nA against a 50 nA CMFB balance leaves 41 mV of common-mode error and
+       -0.76 dB of passband gain.
+     - high
+     - Fixed source w=1u l=20u, 50 nA.
+     - ``function`` at tt (schematic).
+   * - C3
+     - The cross-mirror slave at 0.55 V against its diode's 0.9 V leaves 0.6% of the common-mode
+       current uncancelled, 5 to 7 mV of ripple and -43 dBc.
+     - high
+     - vbnc from a stack of the cross mirror's diode and cascode.
+     - ``thd``: -62.5 dBc at tt (schematic).
+   * - C4
+     - Mirror excess phase raises Q to 0.727, so the cutoff sits 2.5% above the trimmed -90 degree
+       point.
+     - high
+     - C2's floating part 6% below nominal.
+     - ``trim_ac`` at tt: 9980 Hz (schematic); the other corners in ``trim_ac`` and ``trim``.
+   * - C5
+     - 1.2 V trim bits cannot switch plain 3.3 V inverters, so both tree branches conduct.
+     - high
+     - Six level shifters in the DAC on a new vddl pin, and every testbench drives the trim pins at
+       1.2 V through 1 kOhm.
+     - Every testbench (schematic).
+   * - C6
+     - A testbench that trims at its own corner's temperature and supply judges a code the shipped part
+       never carries.
+     - high
+     - Every testbench searches at 27 C and 3.3 V with the corner's process and passives, then holds the
+       code at the corner's own temperature and supply.
+     - Shared search of every testbench that needs the trimmed code (schematic).
+   * - C7
+     - The tester's comparators load the unbuffered output, so a part trimmed with 3 to 10 pF of
+       probe on node 2 ships 3 to 11% high.
+     - high
+     - None yet. An on-chip buffer or comparator for the tester is needed.
+     - Open, listed in ``signoff/pending``.
+   * - C8
+     - Every THD row passes with the auxiliary pair dead, because the main pair alone meets -40 dBc.
+     - high
+     - A project row requires the cubic coefficient with the auxiliary pair on to be less than half of
+       that with it off.
+     - Row ``gm_cubic`` on ``gm_dc`` (schematic). Its planted vaux fault is not built yet.

@@ -1,0 +1,11 @@
+Power-up transient stalled
+==========================
+
+The start-up and function testbenches stopped with "timestep too small" near 1.1 V of the supply
+ramp, with ngspice naming node ibias.
+
+Cause: the trim level shifters flip during the ramp while the tree's nodes sit between switches that
+are all off. Bisection found it only with both the shifters and the tree in place. ngspice's default
+truncation-error factor (trtol 7) let the step grow across the flip.
+
+Fix: the two power-up testbenches set trtol=1. The circuit is unchanged.
