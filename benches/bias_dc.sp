@@ -1,11 +1,10 @@
 bias and dac operating point
 .param code=32
 vdd vdd 0 {vdd}
-vddl vddl 0 1.2
 ib 0 ibias 1u
 rib ibias 0 100meg
 xbias vdd 0 ibias vzero vcm vbp vbpc vbnc vbtail felbiquad_bias
-xdac vdd 0 vddl vbp vbpc t0 t1 t2 t3 t4 t5 vtune vzero vaux felbiquad_dac
+xdac vdd 0 vbp vbpc t0 t1 t2 t3 t4 t5 vtune vzero vaux felbiquad_dac
 vt0 t0 0 {1.2*(floor(code/1)-2*floor(code/2))}
 vt1 t1 0 {1.2*(floor(code/2)-2*floor(code/4))}
 vt2 t2 0 {1.2*(floor(code/4)-2*floor(code/8))}
@@ -15,7 +14,6 @@ vt5 t5 0 {1.2*(floor(code/32)-2*floor(code/64))}
 .control
 op
 let isup = -i(vdd)*1e6
-let ilog = -i(vddl)*1e9
 let vcm_v = v(vcm)
 let vbpc_drop = v(vdd)-v(vbpc)
 let vbnc_v = v(vbnc)
@@ -23,7 +21,7 @@ let vbp_drop = v(vdd)-v(vbp)
 let vbtail_v = v(vbtail)
 let vzero_v = v(vzero)
 let vaux_v = v(vaux)
-print vcm_v vbpc_drop vbnc_v vbp_drop vbtail_v vzero_v vaux_v isup ilog
+print vcm_v vbpc_drop vbnc_v vbp_drop vbtail_v vzero_v vaux_v isup
 alterparam code=0
 reset
 op

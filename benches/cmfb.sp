@@ -3,7 +3,7 @@ common-mode loop gain of each integrator, opened at its vcmfb with all four cell
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
 .param open1=1
-xdut vdd 0 vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 drive1 load1 drive2 load2
+xdut vdd 0 inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 drive1 load1 drive2 load2
 + felbiquad_core
 
 * the open loop keeps its dc point through the inductor and its load through four dummy sinks
@@ -13,14 +13,14 @@ lbreak2 drive2 load2 {1e9*(1-open1)+1n}
 cinject2 load2 inject2 {1*(1-open1)+1f}
 vinject1 inject1 0 dc 0 ac {open1}
 vinject2 inject2 0 dc 0 ac {1-open1}
-xdum1a vdd drive1 0 0 sg13_hv_nmos w=1u l=8u
-xdum1b vdd drive1 0 0 sg13_hv_nmos w=1u l=8u
-xdum1c vdd drive1 0 0 sg13_hv_nmos w=1u l=8u
-xdum1d vdd drive1 0 0 sg13_hv_nmos w=1u l=8u
-xdum2a vdd drive2 0 0 sg13_hv_nmos w=1u l=8u
-xdum2b vdd drive2 0 0 sg13_hv_nmos w=1u l=8u
-xdum2c vdd drive2 0 0 sg13_hv_nmos w=1u l=8u
-xdum2d vdd drive2 0 0 sg13_hv_nmos w=1u l=8u
+xdum1a vdd drive1 0 0 sg13_hv_nmos w=2u l=16u
+xdum1b vdd drive1 0 0 sg13_hv_nmos w=2u l=16u
+xdum1c vdd drive1 0 0 sg13_hv_nmos w=2u l=16u
+xdum1d vdd drive1 0 0 sg13_hv_nmos w=2u l=16u
+xdum2a vdd drive2 0 0 sg13_hv_nmos w=2u l=16u
+xdum2b vdd drive2 0 0 sg13_hv_nmos w=2u l=16u
+xdum2c vdd drive2 0 0 sg13_hv_nmos w=2u l=16u
+xdum2d vdd drive2 0 0 sg13_hv_nmos w=2u l=16u
 
 .include $ROOT/benches/trim_search.inc
 .control

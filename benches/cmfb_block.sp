@@ -22,16 +22,16 @@ xcgn outn 0 cap_cmim w=57.7u l=57.7u
 xcfl outp outn cap_cmim w=163.3u l=163.3u
 
 * fixed trim sources of two cells, and the output resistance
-ifixp vdd outp 100n
-ifixn vdd outn 100n
+ifixp vdd outp 1u
+ifixn vdd outn 1u
 rop outp vcm 100meg
 ron outn vcm 100meg
 
 * trim sinks of two cells
-xsp1 outp gates 0 0 sg13_hv_nmos w=1u l=8u
-xsp2 outp gates 0 0 sg13_hv_nmos w=1u l=8u
-xsn1 outn gates 0 0 sg13_hv_nmos w=1u l=8u
-xsn2 outn gates 0 0 sg13_hv_nmos w=1u l=8u
+xsp1 outp gates 0 0 sg13_hv_nmos w=2u l=16u
+xsp2 outp gates 0 0 sg13_hv_nmos w=2u l=16u
+xsn1 outn gates 0 0 sg13_hv_nmos w=2u l=16u
+xsn2 outn gates 0 0 sg13_hv_nmos w=2u l=16u
 
 * common-mode step, 50 na more into both nodes
 istepp vdd outp pulse(0 50n 20u 100n 100n 1 2)

@@ -3,7 +3,6 @@
 
 * supplies and bench current
 vdd vdd 0 dc {vstart} pwl(0 {vstart} {tramp} {vdd})
-vddl vddl 0 dc {1.2*vstart/vdd} pwl(0 {1.2*vstart/vdd} {tramp} 1.2)
 ib 0 ibias dc {istart} pwl(0 {istart} {tramp} 1u)
 rib ibias 0 100meg
 cib ibias 0 1p

@@ -1,6 +1,6 @@
 gm_dc: felbiquad_gm dc transfer, cubic fit, noise and saturation margins
 
-.param iside=1.08u vslavep=0.35 vslaven=0.55
+.param iside=1.08u vslavep=0.35
 
 xgm vdd 0 inp inn outp outn vtune vaux vbp vbpc vbnc vcmfb felbiquad_gm
 
@@ -33,18 +33,19 @@ ibp vbp 0 1u
 xbp vbp vbp vdd vdd sg13_hv_pmos w=4u l=4u
 
 * cascode gates
-* replica cascodes at the slave current put the slave vds at vslavep and vslaven at every corner.
+* the pmos replica cascode at the slave current puts the slave vds at vslavep at every corner, and
+* the nmos one is the bias block's stack of the cross mirror's diode and cascode
 vrcp vdd rcp {vslavep}
 xrcp vbpc vbpc rcp vdd sg13_hv_pmos w=4u l=1u
 ircp vbpc 0 {iside/2}
-vrcn rcn 0 {vslaven}
 xrcn vbnc vbnc rcn 0 sg13_hv_nmos w=4u l=1u
+xrcm rcn rcn 0 0 sg13_hv_nmos w=4u l=24u
 ircn vdd vbnc {iside/2}
 
 * vcmfb
 * a replica trim pair held at vcm by a high-gain source makes the sink equal the fixed source at rest.
-xfixr sr vbp vdd vdd sg13_hv_pmos w=0.4u l=8u
-xtrimr sr vcmfb 0 0 sg13_hv_nmos w=1u l=8u
+xfixr sr vbp vdd vdd sg13_hv_pmos w=2u l=4u
+xtrimr sr vcmfb 0 0 sg13_hv_nmos w=2u l=16u
 ecmfb vcmfb 0 sr vcmr 100
 
 vdd vdd 0 {vdd}

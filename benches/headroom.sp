@@ -2,7 +2,7 @@ least saturation margin of every composite pair, slave and cascode over a 1.0 vp
 .include $ROOT/design/felbiquad.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
-xdut vdd 0 vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 felbiquad
+xdut vdd 0 inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 felbiquad
 .include $ROOT/benches/trim_search.inc
 .control
 set cells = ( xgm1 xgm2 xgm3 xgm4 )

@@ -17,7 +17,7 @@ FILTER = f"""
 .include {NETLIST}
 .include {ROOT}/design/felbiquad.spice
 .include {ROOT}/benches/fixture.inc
-xdut vdd 0 vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 felbiquad
+xdut vdd 0 inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 felbiquad
 """
 
 # the tester's comparators slice the tone and the differential output at zero; its clock is made

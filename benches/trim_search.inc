@@ -9,47 +9,55 @@ alterparam vdd=3.3
 reset
 option temp=27
 
-* successive approximation, a lag beyond 90 degrees means the cutoff is low
+* stage 0 is the successive approximation, where a lag beyond 90 degrees means the cutoff is low.
+* stages 1 and 2 read the straddling pair, and the nearer is kept, a tie keeping the lower code.
+* the code moves by alter rather than reset, so each operating point starts from the last one.
 set code = 0
-set bit = 32
-while $bit >= 1
-  let try = $code + $bit
+set step = 32
+set stage = 0
+while $stage < 3
+  if $stage = 0
+    let try = $code + $step
+  else
+    let try = $code + $stage - 1
+  end
   set try = "$&try"
-  alterparam code=$try
-  reset
-  option temp=27
+  let rest = $try
+  foreach pin 0 1 2 3 4 5
+    let level = 1.2*(rest - 2*floor(rest/2))
+    let rest = floor(rest/2)
+    alter vt$pin dc = $&level
+  end
   ac lin 1 10k 10k
   let lag = 180/pi*cph((v(outp)-v(outn))/v(d))
-  if lag < -90
-    set code = $try
-  end
-  let next = floor($bit/2)
-  set bit = "$&next"
-end
-
-* nearer of the straddling pair, a tie keeps the lower code
-alterparam code=$code
-reset
-option temp=27
-ac lin 1 10k 10k
-let below = abs(180/pi*cph((v(outp)-v(outn))/v(d))+90)
-set below = "$&below"
-if $code < 63
-  let upper = $code + 1
-  set upper = "$&upper"
-  alterparam code=$upper
-  reset
-  option temp=27
-  ac lin 1 10k 10k
-  let above = abs(180/pi*cph((v(outp)-v(outn))/v(d))+90)
-  if above < $below
-    set code = $upper
+  let error = abs(lag + 90)
+  if $stage = 0
+    if lag < -90
+      set code = $try
+    end
+    let next = floor($step/2)
+    set step = "$&next"
+    if $step < 1
+      set stage = 1
+    end
+  else
+    if $stage = 1
+      set below = "$&error"
+      set stage = 2
+      if $code > 62
+        set stage = 3
+      end
+    else
+      if error < $below
+        set code = $try
+      end
+      set stage = 3
+    end
   end
 end
 
 alterparam code=$code
 alterparam vdd=$vcorner
 reset
-option temp=$tcorner
 echo trim_code = $code
 .endc

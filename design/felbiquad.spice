@@ -1,15 +1,15 @@
-.subckt felbiquad vdd vss vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5
-xcore vdd vss vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5
+.subckt felbiquad vdd vss inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5
+xcore vdd vss inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5
 + vcmfb1 vcmfb1 vcmfb2 vcmfb2 felbiquad_core
 .ends
 
 * the core brings each common-mode loop out as a drive and a load pin, so the cmfb testbench can open it
-.subckt felbiquad_core vdd vss vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5
+.subckt felbiquad_core vdd vss inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5
 + drive1 load1 drive2 load2
 
 * bias and trim
 xbias vdd vss ibias vzero vcm vbp vbpc vbnc vbtail felbiquad_bias
-xdac vdd vss vddl vbp vbpc trim0 trim1 trim2 trim3 trim4 trim5 vtune vzero vaux felbiquad_dac
+xdac vdd vss vbp vbpc trim0 trim1 trim2 trim3 trim4 trim5 vtune vzero vaux felbiquad_dac
 
 * integrator 1
 xgm1 vdd vss inp inn n1p n1n vtune vaux vbp vbpc vbnc load1 felbiquad_gm

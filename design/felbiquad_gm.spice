@@ -40,8 +40,8 @@ xnslaven knn gnn vss vss sg13_hv_nmos w=4u l=24u ; as xnslavep
 xnscasn outp vbnc knn vss sg13_hv_nmos w=4u l=1u ; as xnscasp
 
 * common-mode trim at each output
-xfixp outp vbp vdd vdd sg13_hv_pmos w=1u l=20u ; 50 na from the 4u/4u vbp diode at 1 ua, the cmfb balance point
-xtrimp outp vcmfb vss vss sg13_hv_nmos w=1u l=8u ; cmfb amplifier is sized against this device
-xfixn outn vbp vdd vdd sg13_hv_pmos w=1u l=20u ; as xfixp
-xtrimn outn vcmfb vss vss sg13_hv_nmos w=1u l=8u ; as xtrimp
+xfixp outp vbp vdd vdd sg13_hv_pmos w=2u l=4u ; half of the 4u/4u vbp diode, 0.5 ua, the cmfb balance point
+xtrimp outp vcmfb vss vss sg13_hv_nmos w=2u l=16u ; equal to the cmfb output diode
+xfixn outn vbp vdd vdd sg13_hv_pmos w=2u l=4u ; as xfixp
+xtrimn outn vcmfb vss vss sg13_hv_nmos w=2u l=16u ; as xtrimp
 .ends

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was read against the specification in independent readings that worked concrete cases
-through it, and each finding below changed the plan before any design work. The later changes made
-while building the first cut were read the same way (rows C1 and on). The result column names the run
+through it, and each finding R1 to R8 changed the plan before any design work. Rows C5 to C8 are
+cases from a second reading of the plan. Rows C1 to C4 are changes made while building the first
+cut, and C9 to C11 are faults that a reading of those changes found and showed by simulation. The result column names the run
 that covers each row and whether it is schematic or model. Every run named here is a testbench of
 ``signoff/felbiquad.toml`` run at one corner with ``signoff sim``, unless the row says otherwise.
 
@@ -22,14 +23,15 @@ that covers each row and whether it is schematic or model. Every run named here 
      - high
      - Each cell cancels its own common-mode current: half-size PMOS slaves, one to its own output and
        one through an NMOS mirror to the opposite output. The CMFB only trims mirror mismatch.
-     - ``startup`` from every node at 0 V, codes 0, 32 and 63: at most 0.97 mV from vcm at tt
-       (schematic). ``cmfb`` with all four cells: 89.0 to 89.7 degrees at the trimmed code and code
-       63 at tt (schematic). Code 63 at 0 C is the ``cmfb`` run at ss_cold.
+     - ``startup`` from every node at 0 V, codes 0, 32 and 63, at every corner. ``cmfb`` with all
+       four cells: 78.1 to 80.7 degrees at the trimmed code and code 63 at tt (schematic). Code 63 at
+       0 C is the ``cmfb`` run at ss_cold.
    * - R2
      - The square law's 2 kHz common-mode current gives 74 to 120 mV of ripple and HD3 near -20 dBc.
      - high
      - The cancellation of R1, ripple held under 3 mV at 1.0 Vpp.
-     - ``thd`` prints the ripple at both nodes: 0.96 mV and 0.62 mV at tt (schematic), after fix C3.
+     - ``thd`` prints the ripple at both nodes: 1.71 mV and 1.57 mV at tt (schematic), after fixes C3
+       and C9.
    * - R3
      - An auxiliary pair at a fifth of the main current cuts one side off for most of the cycle and
        adds distortion.
@@ -85,14 +87,14 @@ that covers each row and whether it is schematic or model. Every run named here 
      - A fixed trim source of 61 nA against a 50 nA CMFB balance leaves 41 mV of common-mode error and
        -0.76 dB of passband gain.
      - high
-     - Fixed source w=1u l=20u, 50 nA.
-     - ``function`` at tt (schematic).
+     - Fixed source matched to the sink, later both at 0.5 uA (C9).
+     - ``function`` at every corner.
    * - C3
      - The cross-mirror slave at 0.55 V against its diode's 0.9 V leaves 0.6% of the common-mode
        current uncancelled, 5 to 7 mV of ripple and -43 dBc.
      - high
      - vbnc from a stack of the cross mirror's diode and cascode.
-     - ``thd``: -62.5 dBc at tt (schematic).
+     - ``thd``: -62.5 dBc at tt before C9, -54.5 dBc after it (schematic).
    * - C4
      - Mirror excess phase raises Q to 0.727, so the cutoff sits 2.5% above the trimmed -90 degree
        point.
@@ -102,8 +104,8 @@ that covers each row and whether it is schematic or model. Every run named here 
    * - C5
      - 1.2 V trim bits cannot switch plain 3.3 V inverters, so both tree branches conduct.
      - high
-     - Six level shifters in the DAC on a new vddl pin, and every testbench drives the trim pins at
-       1.2 V through 1 kOhm.
+     - Six level shifters in the DAC, each an hv NMOS pulled by the 1.2 V bit against a 50 nA load
+       (C10), and every testbench drives the trim pins at 1.2 V through 1 kOhm.
      - Every testbench (schematic).
    * - C6
      - A testbench that trims at its own corner's temperature and supply judges a code the shipped part
@@ -123,4 +125,28 @@ that covers each row and whether it is schematic or model. Every run named here 
      - high
      - A project row requires the cubic coefficient with the auxiliary pair on to be less than half of
        that with it off.
-     - Row ``gm_cubic`` on ``gm_dc`` (schematic). Its planted vaux fault is not built yet.
+     - Row ``gm_cubic`` on ``gm_dc`` (schematic): 0.059 / 0.102 / 0.424 at tt / ss_cold / ff_hot.
+       ``gm_dc`` takes vaux from an ideal source 0.30 V above vzero, so a fault in the DAC's vaux tap
+       does not reach it yet. The planted vaux fault is not built yet.
+   * - C9
+     - With fixed-seed mismatch the cells' mirror errors and the CMFB tails' mismatch put 10 to 20 mV
+       of common mode at f and 2f on the nodes, because the CMFB held each node with only 0.5 uS. THD
+       fell to -30.2 and -32.7 dBc on two samples at tt.
+     - high
+     - CMFB conductance about six times higher: sinks, CMFB output diode and fixed sources at 0.5 uA,
+       CMFB pairs at 0.25 V of overdrive.
+     - ``thd`` over five samples at tt: worst -40.3 dBc (schematic), 0.3 dB inside the limit. ``noise``
+       rose to 85.0 uVrms at tt.
+   * - C10
+     - The search changed the code by reset, and at some codes the operating point failed while the
+       trim latches flipped. The search then read the previous code's phase, 16 codes off in one run,
+       and the row was reported unmeasured at random.
+     - high
+     - Level shifters without a latch, the code changed by alter so each solve starts from the last.
+     - Five mismatch samples of ``thd`` at tt all converge.
+   * - C11
+     - ``gm_dc`` biased the cell with the old trim source and the old vbnc, so its cubic figures were
+       not the filter's.
+     - low
+     - The testbench copies the cell's trim devices and the bias block's vbnc stack.
+     - ``gm_dc`` at tt: common-mode current 0.03 nA a output, vbnc 1.667 V as in ``bias_dc``.

@@ -29,11 +29,11 @@ $(TRIM_BUILD)/felbiquad_trim_cosim.vvp: $(TRIM_COSIM_RTL) $(TRIM_RTL) | $(TRIM_B
 
 # the testbench exits non-zero on any failure not in known_misses.txt
 trim-test: $(TRIM_BUILD)/tb_trim.vvp
-	$(VVP) -n $< +known=$(TRIM_TESTS)/known_misses.txt > $(TRIM_BUILD)/tb_trim.log 2>&1; \
+	@$(VVP) -n $< +known=$(TRIM_TESTS)/known_misses.txt > $(TRIM_BUILD)/tb_trim.log 2>&1; \
 	status=$$?; cat $(TRIM_BUILD)/tb_trim.log; exit $$status
 
 trim-reset: $(TRIM_BUILD)/tb_reset.vvp
-	$(VVP) -n $< > $(TRIM_BUILD)/tb_reset.log 2>&1; \
+	@$(VVP) -n $< > $(TRIM_BUILD)/tb_reset.log 2>&1; \
 	status=$$?; cat $(TRIM_BUILD)/tb_reset.log; exit $$status
 
 # read_slang turns an incomplete always_comb into a mux loop rather than a
