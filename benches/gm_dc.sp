@@ -44,7 +44,7 @@ ircn vdd vbnc {iside/2}
 
 * vcmfb
 * a replica trim pair held at vcm by a high-gain source makes the sink equal the fixed source at rest.
-xfixr sr vbp vdd vdd sg13_hv_pmos w=2u l=4u
+xfixr sr vbp vdd vdd sg13_hv_pmos w=8.7u l=16u
 xtrimr sr vcmfb 0 0 sg13_hv_nmos w=2u l=16u
 ecmfb vcmfb 0 sr vcmr 100
 

@@ -40,8 +40,8 @@ xnslaven knn gnn vss vss sg13_hv_nmos w=4u l=24u ; as xnslavep
 xnscasn outp vbnc knn vss sg13_hv_nmos w=4u l=1u ; as xnscasp
 
 * common-mode trim at each output
-xfixp outp vbp vdd vdd sg13_hv_pmos w=2u l=4u ; half of the 4u/4u vbp diode, 0.5 ua, the cmfb balance point
+xfixp outp vbp vdd vdd sg13_hv_pmos w=8.7u l=16u ; 0.5 ua from the 4u/4u vbp diode, the cmfb balance point, long for flicker
 xtrimp outp vcmfb vss vss sg13_hv_nmos w=2u l=16u ; equal to the cmfb output diode
-xfixn outn vbp vdd vdd sg13_hv_pmos w=2u l=4u ; as xfixp
+xfixn outn vbp vdd vdd sg13_hv_pmos w=8.7u l=16u ; as xfixp
 xtrimn outn vcmfb vss vss sg13_hv_nmos w=2u l=16u ; as xtrimp
 .ends
