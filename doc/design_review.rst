@@ -23,15 +23,15 @@ that covers each row and whether it is schematic or model. Every run named here 
      - high
      - Each cell cancels its own common-mode current: half-size PMOS slaves, one to its own output and
        one through an NMOS mirror to the opposite output. The CMFB only trims mirror mismatch.
-     - ``startup`` from every node at 0 V, codes 0, 32 and 63, at every corner. ``cmfb`` with all
-       four cells: 78.1 to 80.7 degrees at the trimmed code and code 63 at tt (schematic). Code 63 at
-       0 C is the ``cmfb`` run at ss_cold.
+     - ``startup`` from every node at 0 V, codes 0, 32 and 63: at most 3.2 mV from vcm at any
+       corner. ``cmfb`` with all four cells, at the trimmed code and at code 63: 77.0 to 81.8 degrees
+       over the three corners, 80.9 to 81.8 at ss_cold, which holds code 63 at 0 C (schematic).
    * - R2
      - The square law's 2 kHz common-mode current gives 74 to 120 mV of ripple and HD3 near -20 dBc.
      - high
      - The cancellation of R1, ripple held under 3 mV at 1.0 Vpp.
-     - ``thd`` prints the ripple at both nodes: 1.71 mV and 1.57 mV at tt (schematic), after fixes C3
-       and C9.
+     - ``thd`` prints the ripple at both nodes: at most 2.03 mV nominal (ss_cold) and 4.9 mV on the
+       worst of five mismatch samples at tt (schematic), after fixes C3 and C9.
    * - R3
      - An auxiliary pair at a fifth of the main current cuts one side off for most of the cycle and
        adds distortion.
@@ -39,7 +39,8 @@ that covers each row and whether it is schematic or model. Every run named here 
      - The auxiliary pair carries 2.5% of the main current, sized from a DC-sweep fit.
      - ``gm_dc`` fits the main pair alone and with the auxiliary pair: cubic ratio 0.047 / 0.108 /
        0.386 at tt / ss_cold / ff_hot (schematic). The recorded THD against auxiliary weight (none,
-       design, four times) has not been run yet and stands in ``signoff/pending``.
+       design, four times) has not been run yet and stands in ``signoff/pending``. The row ``gm_cubic``
+       of C8 holds the ratio under 0.5.
    * - R4
      - A clock coherent with the tone and rising edges only give a trim error of 1.7% and 1% per mV of
        offset.
@@ -48,7 +49,7 @@ that covers each row and whether it is schematic or model. Every run named here 
        sampler on and off.
      - ``make trim-test``: offsets of +5 mV and -5 mV and fractional delays in both orders pass (24
        passed, 1 failed, the failure a listed miss of the two-period setting). ``trim`` on the
-       transistor filter at each process corner.
+       transistor filter: 9931, 9876 and 9989 Hz at tt, ss and ff, 27 C and 3.3 V (schematic).
    * - R5
      - An inverted or swapped comparator, or a part out of range, ends in done with code 63, and c+1
        wraps to 0.
@@ -63,19 +64,19 @@ that covers each row and whether it is schematic or model. Every run named here 
      - Tester clock made inside the Verilog wrapper, two settling and two measuring periods a code,
        trim_ac for mismatch samples.
      - Pilot on the ideal stand-in (``make trim-pilot``): 18,031 points, 2.3 s. ``trim`` on the
-       transistor filter at tt: 55,478 points, 521 s of analysis (schematic).
+       transistor filter at tt: 55,596 points, 487 s of analysis (schematic).
    * - R7
      - At the output peak the PMOS slave carries 2.4 to 2.6 times its bias and its cascode runs out of
        room at 3.0 V, ss, 0 C.
      - high
      - Slaves and cascodes in moderate inversion, g = 4 uS, the saturation condition locked as a row.
-     - ``headroom`` at ss_cold: 107 mV least margin (schematic). ``noise``: 67.5 uVrms at tt
-       (schematic).
+     - ``headroom`` at ss_cold: 108.9 mV least margin (schematic). ``noise``: 70.4 to 80.2 uVrms
+       over the corners (schematic).
    * - R8
      - The plan's CI time was understated.
      - medium
      - Budget recomputed at about 120 CPU-minutes.
-     - Wall time of the whole ``.ci/run`` is recorded in the README.
+     - The whole ``.ci/run`` took 883 s of wall time on 8 cores (clean clone of commit d2c5e38).
    * - C1
      - The composite pair of long hv devices is expansive at every overdrive the supply allows, so the
        expansive auxiliary pair cannot cancel it.
@@ -88,19 +89,20 @@ that covers each row and whether it is schematic or model. Every run named here 
        -0.76 dB of passband gain.
      - high
      - Fixed source matched to the sink, later both at 0.5 uA (C9).
-     - ``function`` at every corner.
+     - ``function``: -0.028 to 0.027 dB at the three corners (schematic).
    * - C3
      - The cross-mirror slave at 0.55 V against its diode's 0.9 V leaves 0.6% of the common-mode
        current uncancelled, 5 to 7 mV of ripple and -43 dBc.
      - high
      - vbnc from a stack of the cross mirror's diode and cascode.
-     - ``thd``: -62.5 dBc at tt before C9, -54.5 dBc after it (schematic).
+     - ``thd``: -62.5 dBc at tt before C9, -55.5 dBc after it (schematic).
    * - C4
      - Mirror excess phase raises Q to 0.727, so the cutoff sits 2.5% above the trimmed -90 degree
        point.
      - high
      - C2's floating part 6% below nominal.
-     - ``trim_ac`` at tt: 9980 Hz (schematic); the other corners in ``trim_ac`` and ``trim``.
+     - ``trim`` at the three process corners: 9872 to 9989 Hz; ``trim_ac`` over four mismatch samples
+       at tt: 9943 to 10201 Hz (schematic).
    * - C5
      - 1.2 V trim bits cannot switch plain 3.3 V inverters, so both tree branches conduct.
      - high
@@ -135,8 +137,8 @@ that covers each row and whether it is schematic or model. Every run named here 
      - high
      - CMFB conductance about six times higher: sinks, CMFB output diode and fixed sources at 0.5 uA,
        CMFB pairs at 0.25 V of overdrive.
-     - ``thd`` over five samples at tt: worst -40.3 dBc (schematic), 0.3 dB inside the limit. ``noise``
-       rose to 85.0 uVrms at tt.
+     - ``thd`` over five samples at tt: worst -41.2 dBc (schematic), 1.2 dB inside the limit. The
+       noise this added was taken back with longer fixed sources: 80.2 uVrms at ff_hot.
    * - C10
      - The search changed the code by reset, and at some codes the operating point failed while the
        trim latches flipped. The search then read the previous code's phase, 16 codes off in one run,

@@ -79,8 +79,8 @@ had to come down.
      -
    * - least saturation margin over a 1.0 Vpp cycle
      -
-     - 107 mV (PMOS slave ``xslave1p``)
-     - ``headroom``, ss_cold, schematic
+     - 108.9 mV (PMOS slave xslave1n of Gm1)
+     - ``headroom``, ss_cold, schematic, in the signoff run of commit d2c5e38
 
 The least margin over the cycle is the locked headroom row. It is taken on the transistor filter at
 the code trimmed at 27 C and 3.3 V, over every composite pair (main and auxiliary), PMOS slave,

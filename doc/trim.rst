@@ -93,7 +93,7 @@ comparator bridges switch only at analog time points, so the step is held at 100
      - 4 ms
      - 80,064
      - 9.3 s
-   * - ``trim`` testbench, transistor filter, tt, whole search (schematic)
+   * - ``trim`` testbench, transistor filter, tt, whole search (schematic, signoff run of commit d2c5e38)
      - 3.1 ms
-     - 55,478
-     - 521 s
+     - 55,596
+     - 487 s

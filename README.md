@@ -22,7 +22,6 @@ it the cutoff.
 | pin | function |
 |---|---|
 | vdd, vss | 3.0 to 3.6 V supply and ground |
-| vddl | core logic supply of the trim pins, 1.2 V |
 | inp, inn | differential input, to be driven at the common mode of pin vcm |
 | outp, outn | differential output, integrator node 2 itself, no buffer |
 | vcm | input common-mode reference from the bias replica, high impedance |
@@ -32,11 +31,31 @@ it the cutoff.
 ## Results
 
 Every figure below is from the schematic with estimated wire loads, simulated in ngspice by the
-testbench named, at the code that testbench finds at 27 C and 3.3 V. No layout has been drawn yet.
-The full list of figures, and the rows still open, are in `signoff/pending` and in the report of the
-last `signoff run`.
+testbench named, at the code that testbench finds at 27 C and 3.3 V with the corner's process and
+then holds at the corner's temperature and supply. No layout has been drawn yet. All figures come from the `signoff run` inside `.ci/run` on a clean clone of commit d2c5e38, which
+took 883 s of wall time on 8 cores. They are schematic figures.
 
-RESULTS_TABLE
+| row | specification | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| cutoff after the production trim under d_cosim, 27 C, 3.3 V (`trim`), sampler tracking / holding | 9.7 to 10.3 kHz | 9931 / 9928 Hz, code 31 | 9876 / 9872 Hz, code 52 | 9989 / 9987 Hz, code 10 |
+| cutoff at the code nearest -90 degrees, four mismatch samples (`trim_ac`) | 9.7 to 10.3 kHz | 9943 to 10201 Hz | | |
+| held-code cutoff change over 0 to 70 C and 3.0 to 3.6 V (`hold`) | at most 15% (stretch 10%) | 6.1% | 7.3% | 4.7% |
+| THD at 1.0 Vpp, 1 kHz (`thd`) | at most -40 dBc (stretch -46) | -55.5 dBc | -54.0 dBc | -62.1 dBc |
+| THD, five mismatch samples (`thd`) | at most -40 dBc | -51.7 to -41.2 dBc | | |
+| 2 kHz common-mode ripple, node 1 / node 2 (`thd`) | | 1.53 / 1.40 mV | 2.03 / 1.93 mV | 0.60 / 0.54 mV |
+| THD floor on a passive RC (`thd_floor`) | at most -70 dBc | -97.8 dBc | -97.3 dBc | -106.9 dBc |
+| least saturation margin over a 1.0 Vpp cycle (`headroom`) | at least 0 mV | | 108.9 mV | |
+| input-referred noise, 1 Hz to 10 kHz (`noise`) | at most 100 uVrms | 73.0 uVrms | 70.4 uVrms | 80.2 uVrms |
+| CMFB phase margin, both loops, trimmed code and code 63 (`cmfb`) | at least 50 degrees | 78.1 to 80.7 | 80.9 to 81.8 | 77.0 to 79.4 |
+| common mode against vcm 1 ms after power-up, codes 0, 32, 63 (`startup`) | at most 50 mV | 2.1 mV | 3.2 mV | 0.6 mV |
+| supply power, 1.0 Vpp at 1 kHz (`power`) | at most 150 uW | 105.3 uW | | |
+| passband gain at 1 kHz from power-up (`function`) | -0.5 to 0.5 dB at tt | 0.019 dB | 0.027 dB | -0.028 dB |
+| 40 kHz attenuation against 1 kHz (`function`) | at least 20 dB | 23.8 dB | 23.1 dB | 24.6 dB |
+| cubic coefficient, auxiliary pair on against off (`gm_dc`, project row) | at most 0.5 | 0.059 | 0.102 | 0.424 |
+| unknown trim engine outputs after reset (`reset`, Icarus) | 0 | 0 | | |
+
+The model, the logic's testbench around it, the logic's flow, the layout and the planted faults are
+not built yet, so their rows stand in `signoff/pending` and the run ends in `SIGNOFF OPEN`.
 
 ## Use
 
