@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-.PHONY: all netlists check tests spectrum-test signoff sim devices clean
+.PHONY: all netlists check tests spectrum-test signoff sim devices aux-sweep clean
 
 all: netlists trim-lint trim-synth build/trim/felbiquad_trim_cosim.vvp
 
@@ -32,6 +32,10 @@ sim: all
 
 devices:
 	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim signoff/felbiquad.toml devices --corner $$corner; done
+
+# thd against the auxiliary pair's weight, in copies of the committed tree under build/aux_sweep
+aux-sweep:
+	bash scripts/aux_sweep.sh
 
 clean:
 	rm -rf build

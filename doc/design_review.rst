@@ -38,9 +38,11 @@ that covers each row and whether it is schematic or model. Every run named here 
      - high
      - The auxiliary pair carries 2.5% of the main current, sized from a DC-sweep fit.
      - ``gm_dc`` fits the main pair alone and with the auxiliary pair: cubic ratio 0.047 / 0.108 /
-       0.386 at tt / ss_cold / ff_hot (schematic). The recorded THD against auxiliary weight (none,
-       design, four times) has not been run yet and stands in ``signoff/pending``. The row ``gm_cubic``
-       of C8 holds the ratio under 0.5.
+       0.386 at tt / ss_cold / ff_hot (schematic), and row ``gm_cubic`` of C8 holds it under 0.5.
+       ``make aux-sweep`` (``thd`` at tt, schematic, on copies of commit b4ab37d): -53.2 dBc with the
+       auxiliary pair cut off, -55.5 dBc at the design weight, -50.0 dBc at four times it. The filter
+       gains only 2.3 dB from the cancellation, because the common-mode ripple, not the cells' cubic
+       term, sets its distortion at present.
    * - R4
      - A clock coherent with the tone and rising edges only give a trim error of 1.7% and 1% per mV of
        offset.
