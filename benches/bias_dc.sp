@@ -5,12 +5,7 @@ ib 0 ibias 1u
 rib ibias 0 100meg
 xbias vdd 0 ibias vzero vcm vbp vbpc vbnc vbtail felbiquad_bias
 xdac vdd 0 vbp vbpc t0 t1 t2 t3 t4 t5 vtune vzero vaux felbiquad_dac
-vt0 t0 0 {1.2*(floor(code/1)-2*floor(code/2))}
-vt1 t1 0 {1.2*(floor(code/2)-2*floor(code/4))}
-vt2 t2 0 {1.2*(floor(code/4)-2*floor(code/8))}
-vt3 t3 0 {1.2*(floor(code/8)-2*floor(code/16))}
-vt4 t4 0 {1.2*(floor(code/16)-2*floor(code/32))}
-vt5 t5 0 {1.2*(floor(code/32)-2*floor(code/64))}
+.include $ROOT/benches/code.inc
 .control
 op
 let isup = -i(vdd)*1e6
