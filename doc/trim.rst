@@ -18,6 +18,15 @@ target is a quarter period for each delay summed (512.5 counts for MEASURE = 4).
 approximation sets the six bits from the top, and a sum above the target keeps the bit set, because
 a lag beyond 90 degrees means the cutoff is low. A higher code lowers vtune and raises the cutoff.
 
+A slicer without hysteresis can chatter for a clock or two at a slow crossing. Each synchronised
+sign therefore takes its edge at its first transition and then ignores its own further transitions
+for BLANK clocks, the same on both signs. The edge is stamped where the chatter starts, so chatter
+neither opens nor closes an extra delay window nor moves the stamp. A filter that waits for a level
+to hold is not used, because it would stamp a chattering output late by the length of its chatter,
+and that error does not cancel between the two signs (one clock is 1.4 degrees, 1.7% of cutoff).
+BLANK = 8 is far under the 128 counts of half a tone period. A sign that is still different from its
+last edge when its blanking ends takes a new edge at that clock.
+
 The result is accepted only if the last code c reads above the target and c + 1 reads at or below
 it, with both within half a quarter period a delay of the target. The nearer of the two is kept and a
 tie keeps c. Otherwise, or when an edge is missing for two tone periods, fail is asserted. The engine
@@ -41,7 +50,7 @@ comparator reads near half a period and fails.
      - a rising edge begins a trim
    * - in_sign, out_sign
      - in
-     - comparator outputs, synchronised inside by two flops each
+     - comparator outputs, synchronised inside by two flops each and blanked after each edge
    * - trim[5:0]
      - out
      - code under test while running, the result after done, 32 from reset and after fail
@@ -61,6 +70,9 @@ comparator reads near half a period and fails.
    * - MEASURE
      - 4
      - 2
+   * - BLANK
+     - 8
+     - 8
 
 Resolution
 ----------
@@ -69,6 +81,87 @@ With MEASURE = 2 the four measured edges see only half of the quarter-count walk
 by about 2 counts while one code is 1.85 counts. The transistor testbench therefore resolves the code
 to about one step (0.8% of cutoff). The case ``bench_phase90_code45`` of ``make trim-test`` shows this
 and is kept as a listed miss in ``tests/trim/known_misses.txt``. Production uses MEASURE = 4.
+
+Tests
+-----
+
+``make trim-test`` runs ``tests/trim/tb_trim.sv`` in Icarus. A stand-in filter delays the comparator
+edges by the phase of a Butterworth low-pass whose cutoff moves 0.8% a code, or by a linear or step
+law where a case needs exact sums. The tone edges sit 1/16 count after a clock edge. The production
+setting is used unless the case name begins with ``bench``. A case passes when done or fail matches
+and the status holds for three tone periods. A failing case named in ``tests/trim/known_misses.txt``
+is reported but does not fail the run.
+
+.. list-table:: cases of make trim-test
+   :header-rows: 1
+   :widths: 38 42 20
+
+   * - cases
+     - stimulus
+     - expected
+   * - ``phase90_code45``
+     - -90 degrees exactly at code 45
+     - done 45
+   * - ``straddle_lower_nearer``, ``straddle_higher_nearer``
+     - -90 degrees at code 20.25 and 20.75
+     - done 20, done 21
+   * - ``tie_keeps_lower``
+     - linear law, sums 514 and 511 counts at codes 40 and 41
+     - done 40
+   * - ``offset_plus_5mv``, ``offset_minus_5mv`` and both ``_higher``
+     - output comparator offset of +5 mV and -5 mV at code 20.25 and 20.75
+     - done 20, done 21
+   * - ``inverted_output``, ``swapped_comparators``, ``output_stuck_low``, ``output_stuck_high``,
+       ``input_stuck``
+     - garbled comparators
+     - fail
+   * - ``beyond_top_code``, ``beyond_bottom_code``
+     - cutoff 10% beyond each end of the range
+     - fail
+   * - ``answer_code1``, ``answer_code32``, ``answer_code62``
+     - -90 degrees at code 1.2, 32.15 and 61.8
+     - done 1, 32, 62
+   * - ``window_inside``, ``window_outside``
+     - step law, delays of 95 and 33 counts, then 100 and 28 counts
+     - done 40, fail
+   * - ``bench_phase90_code45``
+     - MEASURE = 2, -90 degrees exactly at code 45
+     - done 45, listed miss (see Resolution)
+   * - ``bench_straddle_lower_nearer``, ``bench_straddle_higher_nearer``
+     - MEASURE = 2, -90 degrees at code 20.2 and 20.8
+     - done 20, done 21
+   * - ``bench_inverted_output``, ``bench_beyond_top_code``
+     - MEASURE = 2, garbled output and cutoff out of range
+     - fail
+   * - ``glitch_<sign>_<shape><clocks>_code20``
+     - chatter after every crossing, -90 degrees at code 20.25
+     - done 20
+   * - ``glitch_<sign>_<shape><clocks>_code45``
+     - chatter after every crossing, -90 degrees at code 45
+     - done 45
+
+The chatter cases cover every combination of sign (``out``, ``in`` or ``both``), shape and length
+(one or two clocks), 24 cases in all. The chatter is placed in whole clocks after the clean
+crossing, so the engine samples the same pattern at every clock phase. The longest ends six clocks
+after the crossing, inside BLANK.
+
+.. list-table:: chatter shapes as sampled after a rising crossing
+   :header-rows: 1
+
+   * - shape
+     - one clock
+     - two clocks
+   * - return, one drop back to the old level
+     - 1 0 1
+     - 1 0 0 1
+   * - bounce, two drops about the new level
+     - 1 0 1 0 1
+     - 1 0 0 1 0 0 1
+
+Chatter may move the code by one step at most. Each chatter case expects the clean code itself,
+because blanking leaves every stamp at the clean crossing. Chatter on both signs at once cancels a
+late stamp, so only the single-sign cases catch one. ``make trim-test`` ends with 48 passed and 1
+failed, the failure being the listed miss ``bench_phase90_code45``.
 
 Run time
 --------

@@ -1,6 +1,7 @@
 module felbiquad_trim #(
     parameter int SETTLE  = 2,
-    parameter int MEASURE = 4
+    parameter int MEASURE = 4,
+    parameter int BLANK   = 8
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -29,12 +30,14 @@ module felbiquad_trim #(
     localparam int GAP_W    = $clog2(EDGE_LIMIT + 1);
     localparam int SETTLE_W = $clog2(SETTLE + 1);
     localparam int WINDOW_W = $clog2(MEASURE + 1);
+    localparam int BLANK_W  = $clog2(BLANK + 1);
 
     localparam logic [SCALED_W-1:0] TARGET     = SCALED_W'(TARGET_X16);
     localparam logic [SCALED_W-1:0] WINDOW     = SCALED_W'(WINDOW_X16);
     localparam logic [GAP_W-1:0]    GAP_LIMIT  = GAP_W'(EDGE_LIMIT);
     localparam logic [SETTLE_W-1:0] SETTLE_END = SETTLE_W'(SETTLE);
     localparam logic [WINDOW_W-1:0] WINDOWS    = WINDOW_W'(MEASURE);
+    localparam logic [BLANK_W-1:0]  BLANK_END  = BLANK_W'(BLANK);
     localparam logic [5:0]          MIDDLE     = 6'd32;
 
     typedef enum logic [1:0] {
@@ -46,8 +49,8 @@ module felbiquad_trim #(
 
     state_t state;
 
-    // comparator synchronisers and edge history
-    logic [2:0] in_pipe, out_pipe;
+    // comparator synchronisers
+    logic [1:0] in_pipe, out_pipe;
     logic       start_last;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -56,18 +59,50 @@ module felbiquad_trim #(
             out_pipe   <= '0;
             start_last <= 1'b0;
         end else begin
-            in_pipe    <= {in_pipe[1:0], in_sign};
-            out_pipe   <= {out_pipe[1:0], out_sign};
+            in_pipe    <= {in_pipe[0], in_sign};
+            out_pipe   <= {out_pipe[0], out_sign};
             start_last <= start;
         end
     end
 
+    // Each sign takes its edge at the first transition and then ignores
+    // itself for BLANK clocks. A filter that waits for the level to hold
+    // would stamp a chattering edge late by the length of its chatter.
+    logic                in_level, out_level;
+    logic [BLANK_W-1:0]  in_blank, out_blank;
+    logic                in_change, out_change;
+    assign in_change  = (in_pipe[1] != in_level) && (in_blank == '0);
+    assign out_change = (out_pipe[1] != out_level) && (out_blank == '0);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            in_level  <= 1'b0;
+            out_level <= 1'b0;
+            in_blank  <= '0;
+            out_blank <= '0;
+        end else begin
+            if (in_change) begin
+                in_level <= in_pipe[1];
+                in_blank <= BLANK_END;
+            end else if (in_blank != '0) begin
+                in_blank <= in_blank - 1'b1;
+            end
+
+            if (out_change) begin
+                out_level <= out_pipe[1];
+                out_blank <= BLANK_END;
+            end else if (out_blank != '0) begin
+                out_blank <= out_blank - 1'b1;
+            end
+        end
+    end
+
     logic in_rise, in_fall, out_rise, out_fall, start_rise;
-    assign in_rise    =  in_pipe[1]  & ~in_pipe[2];
-    assign in_fall    = ~in_pipe[1]  &  in_pipe[2];
-    assign out_rise   =  out_pipe[1] & ~out_pipe[2];
-    assign out_fall   = ~out_pipe[1] &  out_pipe[2];
-    assign start_rise =  start & ~start_last;
+    assign in_rise    = in_change  &  in_pipe[1];
+    assign in_fall    = in_change  & ~in_pipe[1];
+    assign out_rise   = out_change &  out_pipe[1];
+    assign out_fall   = out_change & ~out_pipe[1];
+    assign start_rise = start & ~start_last;
 
     // measurement bookkeeping
     logic [SETTLE_W-1:0] settle_count;

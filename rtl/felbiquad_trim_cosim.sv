@@ -35,7 +35,7 @@ module felbiquad_trim_cosim (
     logic [5:0] trim;
     logic       done, fail;
 
-    felbiquad_trim #(.SETTLE(2), .MEASURE(2)) engine (
+    felbiquad_trim #(.SETTLE(2), .MEASURE(2), .BLANK(8)) engine (
         .clk      (clk),
         .rst_n    (rst_n),
         .start    (start),

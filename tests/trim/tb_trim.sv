@@ -44,6 +44,13 @@ module tb_trim;
     real offset_ns;
     bit  invert_out, swap_comparators, stuck_out, stuck_level, stuck_in;
 
+    // chatter after every crossing of the production signs
+    localparam int SHAPE_RETURN = 0;
+    localparam int SHAPE_BOUNCE = 1;
+
+    bit glitch_in, glitch_out;
+    int glitch_clocks, glitch_shape;
+
     function automatic real lag_ns(input logic [5:0] code);
         real x, fc, phase;
         case (mode)
@@ -87,12 +94,46 @@ module tb_trim;
     assign in_bench  = swap_comparators ? output_comparator(filtered_bench) : tone_seen;
     assign out_bench = swap_comparators ? tone_seen : output_comparator(filtered_bench);
 
+    // A return drops back to the old level for glitch_clocks after one clock
+    // at the new level. A bounce does that twice with one clock between. The
+    // chatter is placed in whole clocks after the clean crossing, so the
+    // sampled pattern is the same at every clock phase.
+    logic in_chatter = 1'b0, out_chatter = 1'b0;
+
+    real dip_ns, back_ns;
+    assign dip_ns  = CLK_PERIOD;
+    assign back_ns = (1.0 + real'(glitch_clocks)) * CLK_PERIOD;
+
+    always @(in_prod) begin
+        in_chatter <= in_prod;
+        if (glitch_in && glitch_clocks > 0) begin
+            in_chatter <= #(dip_ns)  ~in_prod;
+            in_chatter <= #(back_ns) in_prod;
+            if (glitch_shape == SHAPE_BOUNCE) begin
+                in_chatter <= #(back_ns + dip_ns) ~in_prod;
+                in_chatter <= #(2.0 * back_ns)    in_prod;
+            end
+        end
+    end
+
+    always @(out_prod) begin
+        out_chatter <= out_prod;
+        if (glitch_out && glitch_clocks > 0) begin
+            out_chatter <= #(dip_ns)  ~out_prod;
+            out_chatter <= #(back_ns) out_prod;
+            if (glitch_shape == SHAPE_BOUNCE) begin
+                out_chatter <= #(back_ns + dip_ns) ~out_prod;
+                out_chatter <= #(2.0 * back_ns)    out_prod;
+            end
+        end
+    end
+
     felbiquad_trim dut_prod (
         .clk      (clk),
         .rst_n    (rst_n),
         .start    (start_prod),
-        .in_sign  (in_prod),
-        .out_sign (out_prod),
+        .in_sign  (in_chatter),
+        .out_sign (out_chatter),
         .trim     (trim_prod),
         .done     (done_prod),
         .fail     (fail_prod)
@@ -131,7 +172,7 @@ module tb_trim;
             return;
         file = $fopen(path, "r");
         if (file == 0)
-            return;
+            $fatal(1, "cannot read %s", path);
         while ($fgets(line, file) > 0) begin
             if ($sscanf(line, "%s", name) == 1 && name.substr(0, 0) != "#")
                 known.push_back(name);
@@ -155,6 +196,10 @@ module tb_trim;
         stuck_out        = 1'b0;
         stuck_level      = 1'b0;
         stuck_in         = 1'b0;
+        glitch_in        = 1'b0;
+        glitch_out       = 1'b0;
+        glitch_clocks    = 0;
+        glitch_shape     = SHAPE_RETURN;
     endtask
 
     // cutoff fc0 that puts -90 degrees at a fractional code
@@ -169,6 +214,26 @@ module tb_trim;
             return "fail";
         return $sformatf("done=%b fail=%b trim=%b", d, f, code);
     endfunction
+
+    // one- and two-clock chatter of both shapes on each sign and on both
+    task automatic run_glitch_cases(input real code, input int expect_code);
+        string signs, shape;
+        for (int side = 0; side < 3; side++) begin
+            for (int form = SHAPE_RETURN; form <= SHAPE_BOUNCE; form++) begin
+                for (int clocks = 1; clocks <= 2; clocks++) begin
+                    signs = (side == 0) ? "out" : (side == 1) ? "in" : "both";
+                    shape = (form == SHAPE_RETURN) ? "return" : "bounce";
+                    fc0           = fc0_for(code);
+                    glitch_out    = (side != 1);
+                    glitch_in     = (side != 0);
+                    glitch_clocks = clocks;
+                    glitch_shape  = form;
+                    run_case($sformatf("glitch_%s_%s%0d_code%0d", signs, shape, clocks,
+                                       expect_code), 0, 1, expect_code);
+                end
+            end
+        end
+    endtask
 
     task automatic run_case(input string name, input bit bench, input bit expect_done,
                             input int expect_code);
@@ -323,6 +388,10 @@ module tb_trim;
         run_case("bench_inverted_output", 1, 0, 0);
         fc0 = 0.9e4 / (1.0 + 0.008 * 31.0);
         run_case("bench_beyond_top_code", 1, 0, 0);
+
+        // chatter at every crossing, against the clean answers 20 and 45
+        run_glitch_cases(20.25, 20);
+        run_glitch_cases(45.0, 45);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed > missed)
