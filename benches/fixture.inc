@@ -1,9 +1,10 @@
 * testbench fixture: supplies, bias current, trim pins, tester drive, the macro and its adc load
-.param code=32 samp=1 amp=1.0 fin=1k acin=1 vstart={vdd} istart=1u tramp=10u
+.param code=32 samp=1 amp=1.0 fin=1k acin=1 vstart={vdd} istart=1u tramp=10u cmofs=0
 
 * supplies and bench current
 vdd vdd 0 dc {vstart} pwl(0 {vstart} {tramp} {vdd})
 ib 0 ibias dc {istart} pwl(0 {istart} {tramp} 1u)
+vddl vddl 0 {vddl}
 rib ibias 0 100meg
 cib ibias 0 1p
 
@@ -18,11 +19,12 @@ rt3 t3 trim3 1k
 rt4 t4 trim4 1k
 rt5 t5 trim5 1k
 
-* tester drive: a buffered copy of vcm plus the differential tone, 10 kohm a side
+* tester drive: a buffered copy of vcm, offset by cmofs, plus the differential tone, 10 kohm a side
 ecm vcms 0 vcm 0 1
+vcmofs vcmi vcms {cmofs}
 vsig d 0 dc 0 ac {acin} sin(0 {amp/2} {fin})
-esp sp vcms d 0 0.5
-esn sn vcms d 0 -0.5
+esp sp vcmi d 0 0.5
+esn sn vcmi d 0 -0.5
 rsp sp inp 10k
 rsn sn inn 10k
 

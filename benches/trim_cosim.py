@@ -11,6 +11,7 @@ WORK = os.environ["SIGNOFF_DIR"]
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 STOP = 3.1e-3
+VDDL = float(os.environ["SIGNOFF_VDDL"])
 
 FILTER = f"""
 .include {HEADER}
@@ -30,7 +31,7 @@ acomp [d od] [in_sign out_sign] comparator
 atrim [in_sign out_sign] [s5 s4 s3 s2 s1 s0 sdone sfail] engine
 .model engine d_cosim simulation="ivlng" sim_args=["{ROOT}/build/trim/felbiquad_trim_cosim.vvp"]
 abits [s5 s4 s3 s2 s1 s0 sdone sfail] [t5 t4 t3 t2 t1 t0 done fail] bits
-.model bits dac_bridge out_low=0 out_high=1.2 t_rise=2n t_fall=2n
+.model bits dac_bridge out_low=0 out_high={VDDL} t_rise=2n t_fall=2n
 .control
 save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(done) v(fail)
 tran 100n {STOP} 0 100n

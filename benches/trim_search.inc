@@ -4,6 +4,8 @@ set tcorner = $temp
 op
 let vcorner = v(vdd)
 set vcorner = "$&vcorner"
+let vlogic = v(vddl)
+set vlogic = "$&vlogic"
 
 alterparam vdd=3.3
 reset
@@ -24,7 +26,7 @@ while $stage < 3
   set try = "$&try"
   let rest = $try
   foreach pin 0 1 2 3 4 5
-    let level = 1.2*(rest - 2*floor(rest/2))
+    let level = $vlogic*(rest - 2*floor(rest/2))
     let rest = floor(rest/2)
     alter vt$pin dc = $&level
   end
