@@ -2,11 +2,14 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-.PHONY: all netlists check tests spectrum-test signoff sim devices aux-sweep clean
+.PHONY: all netlists check tests spectrum-test run-times-test run-times signoff sim devices aux-sweep clean
 
-all: netlists trim-lint trim-synth build/trim/felbiquad_trim_cosim.vvp
+all: netlists trim-lint trim-synth build/trim/felbiquad_trim_cosim.vvp layout
 
 include rtl/trim.mk
+include layout/layout.mk
+include scripts/rules.mk
+include scripts/crossings.mk
 
 # generated netlists must equal their generators' output
 netlists:
@@ -14,16 +17,23 @@ netlists:
 	$(PYTHON) scripts/gen_dac.py > build/felbiquad_dac.spice
 	diff -u design/felbiquad_dac.spice build/felbiquad_dac.spice
 
+run-times-test:
+	$(PYTHON) -m pytest -q tests/run_times
+
+# time of every run of the last signoff run, for doc/run_times.rst
+run-times:
+	$(PYTHON) scripts/run_times.py build/signoff
+
 spectrum-test:
 	$(PYTHON) -m pytest -q tests/spectrum
 
-tests: spectrum-test trim-test trim-reset trim-cosim
+tests: spectrum-test trim-test trim-reset trim-cosim rules-test run-times-test
 
 signoff: all
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "== signoff run $$config"; $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-check: all tests signoff
+check: all tests rules signoff
 
 # the whole filter at typical: thd, passband and stopband from power-up
 sim: all

@@ -7,9 +7,10 @@ vcm vcm 0 {vcm}
 
 * tail bias, as the bias block makes it
 itail vdd vbtail 0.5u
-xntail vbtail vbtail 0 0 sg13_hv_nmos w=2u l=4u
+xntail vbtail vbtail 0 0 sg13_hv_nmos w=8u l=16u
 
-xcmfb vdd 0 outp outn vcm vbtail vcmfb felbiquad_cmfb
+xcmfb vdd vsscm outp outn vcm vbtail vcmfb felbiquad_cmfb
+vsupply vsscm 0 0
 
 * loop injection in series with the sink gates
 * the diode output is near 150 kohm and the gates are a few hundred ff, so
@@ -27,8 +28,9 @@ ifixn vdd outn 1u
 rop outp vcm 100meg
 ron outn vcm 100meg
 
-* trim sinks of two cells
-xsp1 outp gates 0 0 sg13_hv_nmos w=2u l=16u
+* trim sinks of two cells, the first read through its own series source
+vsink outp sinkp 0
+xsp1 sinkp gates 0 0 sg13_hv_nmos w=2u l=16u
 xsp2 outp gates 0 0 sg13_hv_nmos w=2u l=16u
 xsn1 outn gates 0 0 sg13_hv_nmos w=2u l=16u
 xsn2 outn gates 0 0 sg13_hv_nmos w=2u l=16u
@@ -47,8 +49,8 @@ set num_threads=1
 op
 let cm_error_mv = 1000*((v(outp)+v(outn))/2-v(vcm))
 let vcmfb_v = v(vcmfb)
-let sink_na = 1e9*@n.xsp1.nsg13_hv_nmos[ids]
-let supply_ua = 1e6*(@n.xcmfb.xta.nsg13_hv_nmos[ids]+@n.xcmfb.xtb.nsg13_hv_nmos[ids]+@n.xcmfb.xnd.nsg13_hv_nmos[ids])
+let sink_na = 1e9*i(vsink)
+let supply_ua = 1e6*i(vsupply)
 print cm_error_mv vcmfb_v sink_na supply_ua
 
 * loop gain

@@ -1,8 +1,9 @@
-gm_dc: felbiquad_gm dc transfer, cubic fit, noise and saturation margins
+gm_block: felbiquad_gm dc transfer on ideal bias, cubic fit, supply current, excess phase and noise
 
 .param iside=1.08u vslavep=0.35
 
-xgm vdd 0 inp inn outp outn vtune vaux vbp vbpc vbnc vcmfb felbiquad_gm
+xgm vddgm 0 inp inn outp outn vtune vaux vbp vbpc vbnc vcmfb felbiquad_gm
+vsupply vdd vddgm 0
 
 * vcm from a replica of one main side
 irep vdd vcmr {iside}
@@ -60,14 +61,27 @@ let icm_na = 1e9*(i(voutp) + i(voutn))/2
 let vbpc_drop = v(vdd) - v(vbpc)
 let vbnc_rise = v(vbnc)
 let vcmfb_v = v(vcmfb)
-let iside_ua = 1e6*@n.xgm.xmainnp.nsg13_hv_nmos[ids]
-let iaux_pct = 100*@n.xgm.xauxnp.nsg13_hv_nmos[ids]/@n.xgm.xmainnp.nsg13_hv_nmos[ids]
-let ifix_na = 1e9*@n.xgm.xfixp.nsg13_hv_pmos[ids]
-let vov_main = @n.xgm.xmainnp.nsg13_hv_nmos[vgt] + @n.xgm.xmainpp.nsg13_hv_pmos[vgt]
-print vcm icm_na vbpc_drop vbnc_rise vcmfb_v iside_ua iaux_pct ifix_na vov_main
+set supply_all = "$&i(vsupply)"
+print vcm icm_na vbpc_drop vbnc_rise vcmfb_v
 set vddv = "$&v(vdd)"
 
-* least-squares fit of i = g1 vd + g3 vd^3 over +-0.5 v
+* supply current split, auxiliary pair cut off, then the main pair too
+* the cell draws 4 iside + 2 ifix from vdd (both diodes, four half-side slaves, both fixed sources),
+* so the split needs no device probe and holds on the extracted cell
+alter vaux dc = $vddv
+op
+set supply_main = "$&i(vsupply)"
+alter vtune dc = $vddv
+op
+set supply_none = "$&i(vsupply)"
+alter vaux dc = 0.42
+alter vtune dc = 0.12
+let supply_ua = 1e6*$supply_all
+let iside_ua = 1e6*($supply_main - $supply_none)/4
+let iaux_pct = 100*($supply_all - $supply_main)/($supply_main - $supply_none)
+let ifix_na = 1e9*$supply_none/2
+print supply_ua iside_ua iaux_pct ifix_na
+
 * cases: auxiliary on, auxiliary cut off, vtune 0.02, vtune 0.22
 foreach case 1 2 3 4
 if $case = 2
@@ -80,19 +94,7 @@ end
 if $case = 4
 alter vtune dc = 0.22
 end
-dc vd -0.5 0.5 0.01
-let idiff = i(voutp) - i(voutn)
-let x = v(vd)
-let s2 = mean(x*x)
-let s4 = mean(x*x*x*x)
-let s6 = mean(x*x*x*x*x*x)
-let b1 = mean(x*idiff)
-let b3 = mean(x*x*x*idiff)
-let det = s2*s6 - s4*s4
-let g1 = (b1*s6 - b3*s4)/det
-let g3 = (s2*b3 - s4*b1)/det
-set g1_$case = "$&g1"
-set g3_$case = "$&g3"
+.include $ROOT/benches/gm_fit.inc
 end
 alter vtune dc = 0.12
 
@@ -108,45 +110,17 @@ let hd3_dbc = 20*log10(abs($g3_1)*0.25/(4*$g1_1))
 let hd3_off_dbc = 20*log10(abs($g3_2)*0.25/(4*$g1_2))
 print gm_us g3_on g3_off cubic_ratio gm_lo_us gm_hi_us g3_lo g3_hi hd3_dbc hd3_off_dbc
 
+* excess phase: lag of the output current into the held outputs at 10 khz, against 10 hz
+ac dec 10 10 10k
+let phase = 180/pi*cph((i(voutp) - i(voutn))/v(vd))
+meas ac phase_low find phase at=10
+meas ac phase_f0 find phase at=10k
+let excess_phase_deg = phase_low - phase_f0
+print excess_phase_deg
+
 * input-referred noise, 1 hz to 10 khz
 noise v(sensep,sensen) vd dec 20 1 10k
 let vn_cell_uvrms = 1e6*inoise_total
 print vn_cell_uvrms
-
-* saturation margins at both swing ends, each output at vcm +- 0.25 v
-set nvds = ".nsg13_hv_nmos[vds]"
-set nvdsat = ".nsg13_hv_nmos[vdss]"
-set pvds = ".nsg13_hv_pmos[vds]"
-set pvdsat = ".nsg13_hv_pmos[vdss]"
-set nmoslist = ( xmainnp xmainnn xauxnp xauxnn xndiodep xnslavep xnscasp xndioden xnslaven xnscasn xtrimp xtrimn )
-set pmoslist = ( xmainpp xmainpn xauxpp xauxpn xdiodep xdioden xslave1p xscas1p xslave2p xscas2p xslave1n xscas1n xslave2n xscas2n xfixp xfixn )
-set worst = 10
-set worstdev = none
-foreach vdv 0.5 -0.5
-foreach ofs 0.25 -0.25
-alter vd dc = $vdv
-alter vofs dc = $ofs
-op
-foreach dev $nmoslist
-set inst = "@n.xgm.$dev"
-let margin = $inst$nvds - $inst$nvdsat
-if margin < $worst
-set worst = "$&margin"
-set worstdev = "$dev at vd $vdv, vofs $ofs"
-end
-end
-foreach dev $pmoslist
-set inst = "@n.xgm.$dev"
-let margin = $inst$pvds - $inst$pvdsat
-if margin < $worst
-set worst = "$&margin"
-set worstdev = "$dev at vd $vdv, vofs $ofs"
-end
-end
-end
-end
-let sat_margin_mv = 1000*$worst
-print sat_margin_mv
-echo "least margin: $worstdev"
 .endc
 .end

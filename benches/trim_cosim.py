@@ -3,23 +3,12 @@
 
 import os
 import re
-import subprocess
 import sys
 
-ROOT = os.getcwd()
-WORK = os.environ["SIGNOFF_DIR"]
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
+from ngrun import FILTER, ROOT, ngspice, value
+
 STOP = 3.1e-3
 VDDL = float(os.environ["SIGNOFF_VDDL"])
-
-FILTER = f"""
-.include {HEADER}
-.include {NETLIST}
-.include {ROOT}/design/felbiquad.spice
-.include {ROOT}/benches/fixture.inc
-xdut vdd 0 inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 felbiquad
-"""
 
 # the tester's comparators slice the tone and the differential output at zero; its clock is made
 # inside the wrapper, so no clock edge sets an analog breakpoint
@@ -56,26 +45,6 @@ CUTOFF = FILTER + """
 .include {root}/benches/cutoff.inc
 .end
 """
-
-
-def ngspice(name, text):
-    path = os.path.join(WORK, name)
-    with open(path, "w") as handle:
-        handle.write(f"{name}\n{text}")
-    result = subprocess.run(["ngspice", "-b", path], cwd=WORK, capture_output=True, text=True)
-    with open(path + ".log", "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*(Error|error:)|simulation\(s\) aborted|Timestep too small",
-                                           result.stdout + result.stderr, re.M):
-        raise SystemExit(f"trim_cosim.py: {name} failed, see {path}.log")
-    return result.stdout
-
-
-def value(output, name):
-    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", output, re.M)
-    if not found:
-        raise SystemExit(f"trim_cosim.py: no {name} in the simulation's output")
-    return float(found[-1])
 
 
 def main():

@@ -22,10 +22,10 @@ xpnc vbnc vbpc pn vdd sg13_hv_pmos w=2.16u l=1u
 xnn vbnc vbnc nn vss sg13_hv_nmos w=4u l=1u
 xnm nn nn vss vss sg13_hv_nmos w=4u l=24u
 
-* vbtail, 0.5 ua diode for the cmfb tails
+* vbtail, 0.5 ua diode for the cmfb tails, at their size
 xpt pt vbp vdd vdd sg13_hv_pmos w=2u l=4u
 xptc vbtail vbpc pt vdd sg13_hv_pmos w=2u l=1u
-xnt vbtail vbtail vss vss sg13_hv_nmos w=2u l=4u
+xnt vbtail vbtail vss vss sg13_hv_nmos w=8u l=16u
 
 * replica composite, one main side at its bias current
 xpr pr vbp vdd vdd sg13_hv_pmos w=4.32u l=4u
