@@ -3,7 +3,7 @@ common-mode loop gain of each integrator, opened at its vcmfb with all four cell
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
 .param open1=1
-xdut vdd 0 inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 drive1 load1 drive2 load2
+xdut vdd 0 vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 trim_en in_sign out_sign drive1 load1 drive2 load2
 + felbiquad_core
 
 * the open loop keeps its dc point through the inductor and its load through four dummy sinks

@@ -1,5 +1,5 @@
 * testbench fixture: supplies, bias current, trim pins, tester drive, the macro and its adc load
-.param code=32 samp=1 amp=1.0 fin=1k acin=1 vstart={vdd} istart=1u tramp=10u cmofs=0
+.param code=32 samp=1 amp=1.0 fin=1k acin=1 vstart={vdd} istart=1u tramp=10u cmofs=0 ten=0
 
 * supplies and bench current
 vdd vdd 0 dc {vstart} pwl(0 {vstart} {tramp} {vdd})
@@ -18,6 +18,12 @@ rt2 t2 trim2 1k
 rt3 t3 trim3 1k
 rt4 t4 trim4 1k
 rt5 t5 trim5 1k
+
+* trim enable and the two sign outputs, each into a synchronizer's gate
+vten ten 0 {vddl*ten}
+rten ten trim_en 1k
+csin in_sign 0 5f
+csout out_sign 0 5f
 
 * tester drive: a buffered copy of vcm, offset by cmofs, plus the differential tone, 10 kohm a side
 ecm vcms 0 vcm 0 1

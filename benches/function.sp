@@ -4,7 +4,7 @@ passband gain at 1 khz and attenuation at 40 khz, from power-up at the trimmed c
 .include $ROOT/benches/code.inc
 * the default trtol of 7 stalled the power-up ramp near 1.1 v
 .option trtol=1
-xdut vdd 0 inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 felbiquad
+xdut vdd 0 vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 trim_en in_sign out_sign felbiquad
 .include $ROOT/benches/trim_search.inc
 .control
 set wr_vecnames

@@ -2,7 +2,7 @@ cutoff drift with the 27 c, 3.3 v code held over 0 to 70 c and 3.0 to 3.6 v
 .include $ROOT/design/felbiquad.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
-xdut vdd 0 inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 felbiquad
+xdut vdd 0 vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 trim_en in_sign out_sign felbiquad
 .include $ROOT/benches/trim_search.inc
 .control
 foreach supply 3.0 3.6

@@ -15,7 +15,7 @@ FILTER = f"""
 .include {NETLIST}
 .include {ROOT}/design/felbiquad.spice
 .include {ROOT}/benches/fixture.inc
-xdut vdd 0 inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 felbiquad
+xdut vdd 0 vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 trim_en in_sign out_sign felbiquad
 """
 
 FAILED = re.compile(r"^\s*(Error|error:)|simulation\(s\) aborted|Timestep too small", re.M)

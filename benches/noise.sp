@@ -2,7 +2,7 @@ input-referred noise from 1 hz to 10 khz, trimmed code
 .include $ROOT/design/felbiquad.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
-xdut vdd 0 inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 felbiquad
+xdut vdd 0 vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 trim_en in_sign out_sign felbiquad
 .include $ROOT/benches/trim_search.inc
 .control
 noise v(outp,outn) vsig dec 20 1 10k

@@ -4,7 +4,7 @@ start-up from every node at 0 v (the operating point at zero supply), codes 0, 3
 .include $ROOT/benches/code.inc
 * the default trtol of 7 stalled the power-up ramp near 1.1 v
 .option trtol=1
-xdut vdd 0 inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 felbiquad
+xdut vdd 0 vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 trim_en in_sign out_sign felbiquad
 .control
 save v(outp) v(outn) v(vcm) v(xdut.xcore.n1p) v(xdut.xcore.n1n)
 foreach setting 0 32 63

@@ -1,12 +1,12 @@
 thd testbench on a passive rc of kit parts
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
-xdut vdd 0 inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 passive_rc
+xdut vdd 0 vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 trim_en in_sign out_sign passive_rc
 .include $ROOT/benches/trim_search.inc
 .include $ROOT/benches/thd_record.inc
 
 * two rppd and cap_cmim poles a side, the first at the node the filter calls n1
-.subckt passive_rc vdd vss inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5
+.subckt passive_rc vdd vss vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 trim_en in_sign out_sign
 xcore vss inp inn outp outn rc_core
 xr1 vdd vcm vss rppd w=0.5u l=250u
 xr2 vcm vss vss rppd w=0.5u l=385u

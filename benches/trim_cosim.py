@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Production trim on the transistor filter: the engine runs under d_cosim, then .ac at the code it returns."""
+"""Production trim on the transistor filter through its own slicers: the engine runs under d_cosim, then .ac at the code it returns."""
 
 import os
 import re
@@ -10,14 +10,13 @@ from ngrun import FILTER, ROOT, ngspice, value
 STOP = 3.1e-3
 VDDL = float(os.environ["SIGNOFF_VDDL"])
 
-# the tester's comparators slice the tone and the differential output at zero; its clock is made
-# inside the wrapper, so no clock edge sets an analog breakpoint
+# the chip's own slicers make the signs at vddl; the bridges only read their levels for the engine,
+# and the clock is made inside the wrapper, so no clock edge sets an analog breakpoint
 SEARCH = FILTER + f"""
-.param fin=10k amp=1.0
-eout od 0 outp outn 1
-acomp [d od] [in_sign out_sign] comparator
-.model comparator adc_bridge in_low=0 in_high=0
-atrim [in_sign out_sign] [s5 s4 s3 s2 s1 s0 sdone sfail] engine
+.param fin=10k amp=1.0 ten=1
+asigns [in_sign out_sign] [in_digital out_digital] signs
+.model signs adc_bridge in_low={VDDL / 2} in_high={VDDL / 2}
+atrim [in_digital out_digital] [s5 s4 s3 s2 s1 s0 sdone sfail] engine
 .model engine d_cosim simulation="ivlng" sim_args=["{ROOT}/build/trim/felbiquad_trim_cosim.vvp"]
 abits [s5 s4 s3 s2 s1 s0 sdone sfail] [t5 t4 t3 t2 t1 t0 done fail] bits
 .model bits dac_bridge out_low=0 out_high={VDDL} t_rise=2n t_fall=2n

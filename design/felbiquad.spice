@@ -1,11 +1,12 @@
-.subckt felbiquad vdd vss inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5
-xcore vdd vss inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5
-+ vcmfb1 vcmfb1 vcmfb2 vcmfb2 felbiquad_core
+.subckt felbiquad vdd vss vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5
++ trim_en in_sign out_sign
+xcore vdd vss vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5
++ trim_en in_sign out_sign vcmfb1 vcmfb1 vcmfb2 vcmfb2 felbiquad_core
 .ends
 
 * the core brings each common-mode loop out as a drive and a load pin, so the cmfb testbench can open it
-.subckt felbiquad_core vdd vss inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5
-+ drive1 load1 drive2 load2
+.subckt felbiquad_core vdd vss vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5
++ trim_en in_sign out_sign drive1 load1 drive2 load2
 
 * bias and trim
 xbias vdd vss ibias vzero vcm vbp vbpc vbnc vbtail felbiquad_bias
@@ -20,6 +21,10 @@ xcm1 vdd vss n1p n1n vcm vbtail drive1 felbiquad_cmfb
 xgm3 vdd vss n1p n1n outp outn vtune vaux vbp vbpc vbnc load2 felbiquad_gm
 xgm4 vdd vss outn outp outp outn vtune vaux vbp vbpc vbnc load2 felbiquad_gm
 xcm2 vdd vss outp outn vcm vbtail drive2 felbiquad_cmfb
+
+* slicers for the trim, input pair and node 2
+xsin vdd vss vddl inp inn trim_en vbp vbtail in_sign felbiquad_slicer
+xsout vdd vss vddl outp outn trim_en vbp vbtail out_sign felbiquad_slicer
 
 * c1, 90 pf a side: 5 pf grounded, 42.5 pf floating
 * floating halves are placed in anti-parallel so each side carries one bottom plate
