@@ -20,7 +20,9 @@ rt4 t4 trim4 1k
 rt5 t5 trim5 1k
 
 * trim enable and the two sign outputs, each into a synchronizer's gate
-vten ten 0 {vddl*ten}
+* trim_en rises at 5 us, so every operating point is taken with the slicers off: on, at a balanced input,
+* the slicer's positive feedback leaves the solver no single solution
+vten ten 0 pwl(0 0 5u 0 5.02u {vddl*ten})
 rten ten trim_en 1k
 csin in_sign 0 5f
 csout out_sign 0 5f

@@ -7,9 +7,7 @@ set vcorner = "$&vcorner"
 let vlogic = v(vddl)
 set vlogic = "$&vlogic"
 
-* slicers on while the code is searched, as in a trim
 alterparam vdd=3.3
-alterparam ten=1
 reset
 option temp=27
 
@@ -62,7 +60,6 @@ end
 
 alterparam code=$code
 alterparam vdd=$vcorner
-alterparam ten=0
 reset
 echo trim_code = $code
 .endc
