@@ -15,6 +15,7 @@ it the cutoff.
                   +--[gm2]<-- out (inverted) +--[gm4]<-- out (inverted, damping)
  ibias 1 ua --> [bias: cascode mirror, replica composite] --> vcm, vbp, vbpc, vbnc, vbtail
  trim[5:0], 1.2 v --> [dac: level shifters, rppd string, 126-gate tree] --> vtune, vzero, vaux
+ inp/inn, outp/outn --> [two slicers, on while trim_en] --> in_sign, out_sign, 1.2 v
 ```
 
 ## Pins
@@ -27,6 +28,10 @@ it the cutoff.
 | vcm | input common-mode reference from the bias replica, high impedance |
 | ibias | 1 uA bench current into the pin |
 | trim0 to trim5 | trim code at 1.2 V logic levels, trim0 the least significant bit |
+| vddl | 1.2 V logic supply (1.08 to 1.32 V) of the slicers' output stages |
+| trim_en | high during trim: powers the two slicers up; low in use, when they draw under 1 nA |
+| in_sign | input slicer, high while inp is above inn, at vddl levels; low while trim_en is low |
+| out_sign | node-2 slicer, high while outp is above outn, at vddl levels; low while trim_en is low |
 
 ## Results
 
