@@ -33,12 +33,13 @@ xc1n n1n vss cap_cmim w=57.7u l=57.7u
 xc1a n1p n1n cap_cmim w=119u l=119u
 xc1b n1n n1p cap_cmim w=119u l=119u
 
-* c2, 45 pf a side less the sampler's 1 pf: 5 pf grounded, 18.3 pf floating
-* floating part trimmed 6% below nominal for the cells' excess phase, which raised q to 0.727
+* c2, 45 pf a side less the sampler's 1 pf: 5 pf grounded, 17.8 pf floating
+* floating part about 8% below nominal for the cells' excess phase, which raises q, set so that the
+* trimmed cutoffs of the extracted core over seeds at tt, ss_cold and ff_hot centre on 10 khz
 xc2p outp vss cap_cmim w=57.7u l=57.7u
 xc2n outn vss cap_cmim w=57.7u l=57.7u
-xc2a outp outn cap_cmim w=78u l=78u
-xc2b outn outp cap_cmim w=78u l=78u
+xc2a outp outn cap_cmim w=77u l=77u
+xc2b outn outp cap_cmim w=77u l=77u
 
 * estimated wire and bottom-plate loads
 xwn1p n1p vss cparasitic c=120f
