@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-.PHONY: all netlists check tests spectrum-test run-times-test run-times signoff sim devices aux-sweep clean
+.PHONY: all netlists check tests headroom-test spectrum-test run-times-test run-times signoff sim devices aux-sweep clean
 
 all: netlists trim-lint trim-synth build/trim/felbiquad_trim_cosim.vvp layout
 
@@ -10,6 +10,7 @@ include rtl/trim.mk
 include layout/layout.mk
 include scripts/rules.mk
 include scripts/crossings.mk
+include scripts/input_cm.mk
 
 # generated netlists must equal their generators' output
 netlists:
@@ -24,10 +25,13 @@ run-times-test:
 run-times:
 	$(PYTHON) scripts/run_times.py build/signoff
 
+headroom-test:
+	$(PYTHON) -m pytest -q tests/headroom
+
 spectrum-test:
 	$(PYTHON) -m pytest -q tests/spectrum
 
-tests: spectrum-test trim-test trim-reset trim-cosim rules-test run-times-test
+tests: spectrum-test trim-test trim-reset trim-cosim rules-test run-times-test input-cm-test headroom-test
 
 signoff: all
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
