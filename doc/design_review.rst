@@ -49,7 +49,7 @@ that covers each row and whether it is schematic or model. Every run named here 
      - high
      - 2.5625 MHz clock, rising and falling delays summed, 1.0 Vpp tone, cutoff checked with the
        sampler on and off.
-     - ``make trim-test``: offsets of +5 mV and -5 mV and fractional delays in both orders pass (24
+     - ``make trim-test``: offsets of +5 mV and -5 mV and fractional delays in both orders pass (48
        passed, 1 failed, the failure a listed miss of the two-period setting). ``trim`` on the
        transistor filter: 9931, 9876 and 9989 Hz at tt, ss and ff, 27 C and 3.3 V (schematic).
    * - R5
@@ -122,8 +122,8 @@ that covers each row and whether it is schematic or model. Every run named here 
      - The tester's comparators load the unbuffered output, so a part trimmed with 3 to 10 pF of
        probe on node 2 ships 3 to 11% high.
      - high
-     - None yet. An on-chip buffer or comparator for the tester is needed.
-     - Open, listed in ``signoff/pending``.
+     - Two on-chip slicers give the engine its signs, and the tester never touches node 2 (D6).
+     - As D6.
    * - C8
      - Every THD row passes with the auxiliary pair dead, because the main pair alone meets -40 dBc.
      - high
@@ -154,3 +154,106 @@ that covers each row and whether it is schematic or model. Every run named here 
      - low
      - The testbench copies the cell's trim devices and the bias block's vbnc stack.
      - ``gm_dc`` at tt: common-mode current 0.03 nA a output, vbnc 1.667 V as in ``bias_dc``.
+
+Rows D1 to D12 are the findings of the review of the first cut and of the revised plan. Their
+results come from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit c5fa506, with
+felbiquad_gm and felbiquad_cmfb extracted from their layouts (parasitic capacitance) in every
+instance and the bias block, the DAC and the slicers from the schematic, unless the row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run and its result now
+   * - D1
+     - THD with mismatch was judged at tt only, -41.2 dBc on the worst of five seeds.
+     - high
+     - ``scripts/match_groups.py`` reran the worst seeds with one device group's mismatch at a time.
+       The CMFB tails set the second harmonic, so they and the vbtail diode grew from 2u/4u to
+       8u/16u, drawn as interdigitated halves (``doc/failures/cmfb-tail-mismatch.rst``). Both pairs
+       of every cell and of every CMFB amplifier are drawn common-centroid with dummies.
+     - Rows ``thd_mismatch`` (tt), ``thd_mismatch_slow`` (ss_cold) and the stretch row
+       ``thd_mismatch_stretch``: worst of five seeds -47.6 dBc at tt and -49.5 dBc at ss_cold (sample 4 each), so the -46 dBc target holds at both. The ``thd`` testbench prints each
+       seed's HD2, HD3 and both nodes' 2 kHz ripple.
+   * - D2
+     - The trimmed cutoff carried the cells' Q mismatch at every corner.
+     - high
+     - Matching as in D1. Perturbing one group at a time on the worst ff_hot seed (``trim_ac``,
+       schematic, cutoff without code steps 10260 Hz against 10054 Hz with no mismatch) moved it by
+       at most 40 Hz for any cell group alone, and by 81 Hz with the three CMFB groups together,
+       so no single group sets the spread and no further resize was made. C2's floating part was
+       recentred on the extracted core (D8).
+     - Rows ``trim_cutoff_mismatch`` (tt, four seeds) and ``trim_cutoff_mismatch_corners`` (five
+       seeds at ss_cold and at ff_hot), 27 C and 3.3 V: 9861 to 10058 Hz at tt and 9865 to 10178 Hz over ss_cold and ff_hot, every seed within -1.4% and +1.8%.
+   * - D3
+     - One extra edge from a chattering comparator corrupted a trim sum.
+     - high
+     - Each sign takes its edge at its first transition and then ignores itself for BLANK clocks,
+       and both slicers have 2.75 to 4.05 mV of hysteresis.
+     - ``make trim-test``: 48 passed and 1 listed miss (``bench_phase90_code45``, a two-period
+       setting not used in production), the glitch cases among the passes.
+   * - D4
+     - The cubic-cancellation row ran on ideal bias, where the chip never runs.
+     - high
+     - ``gm_dc`` takes vtune, vzero and vaux from felbiquad_bias and felbiquad_dac at the corner's
+       trimmed code.
+     - Row ``gm_cubic``: 0.191 at tt, 0.087 at ss_cold and 5.28 at ff_hot. It fails at ff_hot and stands in ``signoff/pending``
+       (``doc/failures/aux-fixed-tap.rst``). The planted vaux fault is written
+       (``tests/faults/vaux_wrong_tap.patch``) and reads 8.81 at ff_hot under ``signoff run
+       --only faults`` (schematic), but it is not listed as a [[fault]] while the clean row fails.
+   * - D5
+     - The passband gain follows the input common mode.
+     - medium
+     - ``make input-cm`` sweeps the offset from -50 to 50 mV at tt (``doc/input_cm.rst``). The
+       README states the range, -10 to 30 mV.
+     - Row ``function_gain_input_cm`` at -10 and 30 mV, tt: -0.363 dB at -10 mV and 0.359 dB at 30 mV.
+   * - D6
+     - No transistor stood between the filter and the trim engine.
+     - high
+     - Two felbiquad_slicer instances on the chip, pins vddl, trim_en, in_sign and out_sign. The
+       trim testbench slices nothing itself, and its bridges only read the slicers' vddl levels.
+     - Row ``trim_cutoff`` through the slicers: no figure in this run. At every corner the co-simulation stopped 0.37 to 1.58 ms into the trim with a time reversal in the Icarus shim, then a time step too small at the edge of a trim bit (``signoff/pending``). With the slicers' first cut the same testbench on the extracted core gave 9988 Hz (tt, code 29), 9965 Hz (ss_cold, code 51) and 10081 Hz (ff_hot, code 8), with C2 at 78 um sides. The ``slicer`` rows at three corners and
+       five seeds at tt: delay difference 16.6 to 22.4 ns and at most 26.8 ns over the seeds, offset at most 3.7 mV, hysteresis 2.75 to 3.85 mV, 1.69 uA on, 0.42 nA off, input capacitance 44.9 fF changing by 19.1 fF, kick 0.009 mV (schematic). Power with trim_en low: 104.8 uW at tt, and 111.5 uW in trim mode.
+   * - D7
+     - CI time left little room.
+     - medium
+     - The thd record cut from 4 ms to 2.5 ms and the power record from 2 ms to 1.5 ms, each checked
+       to give the same figure. Run times in ``doc/run_times.rst``.
+     - The whole ``.ci/run``: 36 min of wall time on 8 cores, over the 30-minute target, with two other simulation jobs sharing the machine. The run failed on the trim errors of D6 and on a function error at ss_cold (``signoff/pending``).
+   * - D8
+     - The cutoff budget used wrong conversions and did not close.
+     - high
+     - C2's floating cut to 77 um sides after the extracted core's seeds read up to 10329 Hz at
+       ff_hot with 78 um.
+     - As D2, and ``trim`` at three corners: no figure in this run. At every corner the co-simulation stopped 0.37 to 1.58 ms into the trim with a time reversal in the Icarus shim, then a time step too small at the edge of a trim bit (``signoff/pending``). With the slicers' first cut the same testbench on the extracted core gave 9988 Hz (tt, code 29), 9965 Hz (ss_cold, code 51) and 10081 Hz (ff_hot, code 8), with C2 at 78 um sides.
+   * - D9
+     - Waiting for a level to hold stamped a chattering output late.
+     - high
+     - Edge at the first transition, then BLANK clocks ignored, as in D3.
+     - ``make trim-test``: the glitch cases on out_sign alone, in_sign alone and both, at every
+       crossing, each within one code step.
+   * - D10
+     - A model of g1 and g3 alone cannot show the filter's distortion.
+     - high
+     - The model is the next issue's.
+     - Open, in ``signoff/pending``.
+   * - D11
+     - No run-time count stood behind the 30-minute promise.
+     - medium
+     - The trim pilot on the extracted core, before any other extracted run: 1374 s of analysis and
+       77,915 time points at tt, against 993 s on the schematic with the same slicers. A table of
+       every deck's time.
+     - ``doc/run_times.rst`` and the wall time of D7.
+   * - D12
+     - More mirror area raises the excess phase.
+     - medium
+     - No mirror was enlarged. ``gm_block`` prints each cell's excess phase at 10 kHz: 0.66 to 0.75
+       degrees on the schematic and 0.78 to 0.88 extracted over the three corners, above the 0.6
+       degrees that a single 1 MHz pole gives, because the signal passes two mirrors. C2 corrects
+       it (D8).
+     - ``gm_block`` in ``make crossings`` (``doc/crossings.rst``).

@@ -150,3 +150,9 @@ over the whole sweep, so it limits neither end. Only tt was run.
 The two ends and zero offset were run again through ``signoff sim`` on the schematic of the tree
 at commit 19b273c, with the slicers in the top level and held off. The gain came out the same to
 four decimals (-0.4561 dB at -15 mV, -0.1766 dB at zero, 0.4427 dB at 35 mV).
+With felbiquad_gm and felbiquad_cmfb simulated from their extracted layouts and the other blocks
+from their schematics, the same three runs gave -0.4573, -0.1779 and 0.4451 dB.
+
+The range stated in the README and held by row ``function_gain_input_cm`` is -10 mV to 30 mV, which
+leaves 5 mV at each end of the measured range for the extracted core and for mismatch, which this
+sweep did not include.

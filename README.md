@@ -35,32 +35,50 @@ it the cutoff.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, simulated in ngspice by the
-testbench named, at the code that testbench finds at 27 C and 3.3 V with the corner's process and
-then holds at the corner's temperature and supply. No layout has been drawn yet. All figures come from the `signoff run` inside `.ci/run` on a clean clone of commit d2c5e38, which
-took 883 s of wall time on 8 cores. They are schematic figures.
+felbiquad_gm and felbiquad_cmfb are drawn (`make layout`, `doc/layout_gm.png`, `doc/layout_cmfb.png`)
+and every instance of them in the filter is simulated from its extraction with parasitic
+capacitance. The bias block, the DAC and the slicers are schematic with estimated wire loads. Every
+figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit c5fa506, at
+the code each testbench finds at 27 C and 3.3 V with the corner's process and then holds at the
+corner's temperature and supply. That run failed: the trim co-simulation stopped at every corner and
+the power-up of `function` at ss_cold lost its time step, both listed in `signoff/pending`. It took
+36 minutes of wall time on 8 cores shared with two other simulation jobs.
 
 | row | specification | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| cutoff after the production trim under d_cosim, 27 C, 3.3 V (`trim`), sampler tracking / holding | 9.7 to 10.3 kHz | 9931 / 9928 Hz, code 31 | 9876 / 9872 Hz, code 52 | 9989 / 9987 Hz, code 10 |
-| cutoff at the code nearest -90 degrees, four mismatch samples (`trim_ac`) | 9.7 to 10.3 kHz | 9943 to 10201 Hz | | |
-| held-code cutoff change over 0 to 70 C and 3.0 to 3.6 V (`hold`) | at most 15% (stretch 10%) | 6.1% | 7.3% | 4.7% |
-| THD at 1.0 Vpp, 1 kHz (`thd`) | at most -40 dBc (stretch -46) | -55.5 dBc | -54.0 dBc | -62.1 dBc |
-| THD, five mismatch samples (`thd`) | at most -40 dBc | -51.7 to -41.2 dBc | | |
-| 2 kHz common-mode ripple, node 1 / node 2 (`thd`) | | 1.53 / 1.40 mV | 2.03 / 1.93 mV | 0.60 / 0.54 mV |
-| THD floor on a passive RC (`thd_floor`) | at most -70 dBc | -97.8 dBc | -97.3 dBc | -106.9 dBc |
-| least saturation margin over a 1.0 Vpp cycle (`headroom`) | at least 0 mV | | 108.9 mV | |
-| input-referred noise, 1 Hz to 10 kHz (`noise`) | at most 100 uVrms | 73.0 uVrms | 70.4 uVrms | 80.2 uVrms |
-| CMFB phase margin, both loops, trimmed code and code 63 (`cmfb`) | at least 50 degrees | 78.1 to 80.7 | 80.9 to 81.8 | 77.0 to 79.4 |
-| common mode against vcm 1 ms after power-up, codes 0, 32, 63 (`startup`) | at most 50 mV | 2.1 mV | 3.2 mV | 0.6 mV |
-| supply power, 1.0 Vpp at 1 kHz (`power`) | at most 150 uW | 105.3 uW | | |
-| passband gain at 1 kHz from power-up (`function`) | -0.5 to 0.5 dB at tt | 0.019 dB | 0.027 dB | -0.028 dB |
-| 40 kHz attenuation against 1 kHz (`function`) | at least 20 dB | 23.8 dB | 23.1 dB | 24.6 dB |
-| cubic coefficient, auxiliary pair on against off (`gm_dc`, project row) | at most 0.5 | 0.059 | 0.102 | 0.424 |
+| cutoff after the production trim through the slicers (`trim`) | 9.7 to 10.3 kHz | no figure, see pending | no figure | no figure |
+| cutoff at the code nearest -90 degrees, fixed seeds, 27 C, 3.3 V (`trim_ac`) | 9.7 to 10.3 kHz | 9861 to 10058 Hz, 4 seeds | 9865 to 10178 Hz over ss_cold and ff_hot, 5 seeds each | |
+| held-code cutoff change over 0 to 70 C and 3.0 to 3.6 V (`hold`) | at most 15% (stretch 10%) | 3.1 to 7.5% over the corners | | |
+| THD at 1.0 Vpp, 1 kHz (`thd`) | at most -40 dBc (stretch -46) | -50.8 dBc | -53.0 dBc | -48.8 dBc |
+| THD, worst of five fixed seeds (`thd`) | at most -40 dBc (project target -46) | -47.6 dBc | -49.5 dBc | |
+| 2 kHz common-mode ripple at node 1 (`thd`) | | 2.62 mV | 2.47 mV | 2.82 mV |
+| THD floor on a passive RC (`thd_floor`) | at most -70 dBc | | -97.3 dBc worst | |
+| least saturation margin over a 1.0 Vpp cycle (`headroom`) | at least 0 mV | | 109.7 mV | |
+| input-referred noise, 1 Hz to 10 kHz (`noise`) | at most 100 uVrms | 71.2 to 81.9 uVrms over the corners | | |
+| CMFB phase margin, both loops, trimmed code and code 63 (`cmfb`) | at least 50 degrees | 76.5 to 81.5 over the corners | | |
+| common mode against vcm 1 ms after power-up, codes 0, 32, 63 (`startup`) | at most 50 mV | 7.9 to 11.0 mV over the corners | | |
+| supply power, 1.0 Vpp at 1 kHz, trim_en low (`power`) | at most 150 uW | 104.8 uW (111.5 uW in trim mode) | | |
+| passband gain at 1 kHz from power-up (`function`) | -0.5 to 0.5 dB at tt | -0.178 dB | no figure, see pending | -0.246 dB |
+| 40 kHz attenuation against 1 kHz (`function`) | at least 20 dB | 23.7 dB | no figure | 24.6 dB |
+| passband gain, input common mode -10 and 30 mV off vcm (project row) | -0.5 to 0.5 dB | -0.363 / 0.359 dB | | |
+| cubic coefficient, auxiliary pair on against off, chip bias (`gm_dc`, project row) | at most 0.5 | 0.191 | 0.087 | 5.28, unmet |
+| slicer delay difference, 0.5 and 0.35 V tones (`slicer`, schematic) | at most 55 ns | 16.6 to 22.4 ns over the corners, 26.8 ns worst of five seeds at tt | | |
+| slicer offset, five seeds (`slicer`, schematic) | at most 5 mV | 3.7 mV | | |
+| slicer current on / off (`slicer`, schematic) | 2 uA / 10 nA | 1.69 uA / 0.42 nA worst | | |
+| slicer input capacitance and its change (`slicer`, schematic) | 50 fF | 44.9 fF, 19.1 fF | | |
 | unknown trim engine outputs after reset (`reset`, Icarus) | 0 | 0 | | |
 
-The model, the logic's testbench around it, the logic's flow, the layout and the planted faults are
-not built yet, so their rows stand in `signoff/pending` and the run ends in `SIGNOFF OPEN`.
+Both drawn cells pass DRC and LVS in `signoff/felbiquad_gm.toml` and `signoff/felbiquad_cmfb.toml`,
+whose planted crossed finger is caught by LVS. `make rules` measures LU.b and the wide-metal
+spacings on both cells (`doc/rules.rst`). The crossings are in `doc/crossings.rst` and the input
+common-mode sweep in `doc/input_cm.rst`.
+
+Driven within -10 mV to 30 mV of the common mode of pin vcm, the filter keeps its 1 kHz passband
+gain within +-0.5 dB and its THD at 1.0 Vpp below -40 dBc (tt). The sweep on the schematic gives
+-15 to 35 mV, and the stated range leaves 5 mV at each end.
+
+The model, the logic's testbench around it, the logic's flow, the remaining planted faults and the
+datasheet are not built yet, so their rows stand in `signoff/pending`.
 
 ## Use
 
@@ -79,6 +97,7 @@ trim under d_cosim on an ideal stand-in. `.ci/run` installs what it needs and ca
 ## Documents
 
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
+- `doc/crossings.rst`, `doc/input_cm.rst`, `doc/rules.rst`, `doc/run_times.rst`: crossing corners, input common mode, layout rules and run times.
 - `doc/headroom.rst`: device facts and the headroom budget at 3.0 V, ss, 0 C.
 - `doc/trim.rst`: the trim engine, its procedure and its run times.
 - `doc/failures/`: one note for each design failure met, with its cause and fix.
