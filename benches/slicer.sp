@@ -42,12 +42,9 @@ xlt4 vdd vbtail 0 0 sg13_hv_nmos w=8u l=16u ng=2
 ven enl 0 dc 0 pwl(0 0 4u 0 4.02u {vddl})
 ren enl en 1k
 
-* both tones ride on vtrip, which the trip-point sweeps move
-vtrip trip 0 dc 0
-
 * tester drive, 0.5 v amplitude at 10 khz, 10 kohm a side, rising crossing at 10 us
 ecm vcms 0 vcm 0 1
-vin din trip dc 0 ac 1 sin(0 0.5 10k 0 0 -36)
+vin din 0 dc 0 ac 1 sin(0 0.5 10k 0 0 -36)
 eip sip vcms din 0 0.5
 ein sin vcms din 0 -0.5
 rip sip ip 10k
@@ -55,7 +52,7 @@ rin sin in 10k
 
 * node 2, 45 pf a side behind 250 kohm, 0.35 v amplitude and 90 degrees behind the input
 * the source is raised by 1/0.8166 and advanced by 35.3 degrees for the rc divider at 10 khz
-vout dout trip dc 0 sin(0 0.4286 10k 0 0 -90.7)
+vout dout 0 dc 0 sin(0 0.4286 10k 0 0 -90.7)
 eop sop vcms dout 0 0.5
 eon son vcms dout 0 -0.5
 rop sop n2p 250k
@@ -159,24 +156,36 @@ let kick_mv = 500*(peakp + peakn + abs(peakp - peakn))
 print kick_mv
 end
 
-* trip points of both slicers in one sweep up and one down, 0.05 mv steps
+* trip points, each slicer swept up and then down over +-20 mv in 0.1 mv steps
 * a point that does not converge falls back to a transient operating point at the sources' time-zero values,
 * so the sines are zeroed here and each trip is read on the sweep value, not on the pins
+* newton can also land on a latch's unstable middle branch, so no point may leave a latch within 0.1 v of balance
 let level = 2*half
 alter ven dc = $&level
 alter @vin[sin] = [ 0 0 10k 0 0 0 ]
 alter @vout[sin] = [ 0 0 10k 0 0 0 ]
-option itl1=500 itl2=500
-dc vtrip -20m 20m 0.05m
-meas dc up when v(outin)=half rise=1
-set up_in = "$&up"
-meas dc up when v(outout)=half rise=1
-set up_out = "$&up"
-dc vtrip 20m -20m -0.05m
-meas dc down when v(outin)=half fall=1
-set down_in = "$&down"
-meas dc down when v(outout)=half fall=1
-set down_out = "$&down"
+option itl1=500 itl2=2000
+save v(outin) v(outout) v(xsin.a3) v(xsin.b3) v(xsout.a3) v(xsout.b3)
+set latched = 1
+foreach side in out
+dc v$side -20m 20m 0.1m
+meas dc up when v(out$side)=half rise=1
+set up_$side = "$&up"
+let gap = abs(v(xs$side.a3) - v(xs$side.b3))
+meas dc gap_min min gap
+if gap_min < 0.1
+set latched = 0
+end
+dc v$side 20m -20m -0.1m
+meas dc down when v(out$side)=half fall=1
+set down_$side = "$&down"
+let gap = abs(v(xs$side.a3) - v(xs$side.b3))
+meas dc gap_min min gap
+if gap_min < 0.1
+set latched = 0
+end
+end
+if $latched
 let offset_mv = 500*abs($up_in + $down_in)
 print offset_mv
 let offset_mv = 500*abs($up_out + $down_out)
@@ -185,6 +194,9 @@ let hysteresis_mv = 1000*($up_in - $down_in)
 print hysteresis_mv
 let hysteresis_mv = 1000*($up_out - $down_out)
 print hysteresis_mv
+else
+echo "error: a trip sweep point left a latch near balance, so the trip points are not valid"
+end
 
 * input capacitance of each pin, differential drive at 10 khz, on and off
 foreach state 1 0

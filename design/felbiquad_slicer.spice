@@ -14,7 +14,7 @@ xi1p da inp t1 vss sg13_hv_nmos w=12u l=2u ; weak inversion, area for offset wit
 xi1n db inn t1 vss sg13_hv_nmos w=12u l=2u ; as xi1p
 xc1p a1 cg da vss sg13_hv_nmos w=8u l=1u ; cascode, keeps the gain off the input gate-drain capacitance
 xc1n b1 cg db vss sg13_hv_nmos w=8u l=1u ; as xc1p
-xl1a a1 a1 vdd vdd sg13_hv_pmos w=1u l=16u ; long, about 8 times less gm than the input, so its offset counts little
+xl1a a1 a1 vdd vdd sg13_hv_pmos w=1u l=16u ; long, about 7 times less gm than the input, so its offset counts little
 xl1b b1 b1 vdd vdd sg13_hv_pmos w=1u l=16u ; as xl1a
 
 * cascode bias, one diode above the tail node
