@@ -167,23 +167,37 @@ alter @vout[sin] = [ 0 0 10k 0 0 0 ]
 option itl1=500 itl2=2000
 save v(outin) v(outout) v(xsin.a3) v(xsin.b3) v(xsout.a3) v(xsout.b3)
 set latched = 1
-foreach side in out
-dc v$side -20m 20m 0.1m
-meas dc up when v(out$side)=half rise=1
-set up_$side = "$&up"
-let gap = abs(v(xs$side.a3) - v(xs$side.b3))
+dc vin -20m 20m 0.1m
+meas dc up when v(outin)=half rise=1
+set up_in = "$&up"
+let gap = abs(v(xsin.a3) - v(xsin.b3))
 meas dc gap_min min gap
 if gap_min < 0.1
 set latched = 0
 end
-dc v$side 20m -20m -0.1m
-meas dc down when v(out$side)=half fall=1
-set down_$side = "$&down"
-let gap = abs(v(xs$side.a3) - v(xs$side.b3))
+dc vin 20m -20m -0.1m
+meas dc down when v(outin)=half fall=1
+set down_in = "$&down"
+let gap = abs(v(xsin.a3) - v(xsin.b3))
 meas dc gap_min min gap
 if gap_min < 0.1
 set latched = 0
 end
+dc vout -20m 20m 0.1m
+meas dc up when v(outout)=half rise=1
+set up_out = "$&up"
+let gap = abs(v(xsout.a3) - v(xsout.b3))
+meas dc gap_min min gap
+if gap_min < 0.1
+set latched = 0
+end
+dc vout 20m -20m -0.1m
+meas dc down when v(outout)=half fall=1
+set down_out = "$&down"
+let gap = abs(v(xsout.a3) - v(xsout.b3))
+meas dc gap_min min gap
+if gap_min < 0.1
+set latched = 0
 end
 if $latched
 let offset_mv = 500*abs($up_in + $down_in)

@@ -7,7 +7,7 @@ import sys
 
 from ngrun import FILTER, ROOT, ngspice, value
 
-STOP = 3.1e-3
+STOP = 2.9e-3
 VDDL = float(os.environ["SIGNOFF_VDDL"])
 
 # the chip's own slicers make the signs at vddl; the bridges only read their levels for the engine,
@@ -19,10 +19,14 @@ asigns [in_sign out_sign] [in_digital out_digital] signs
 atrim [in_digital out_digital] [s5 s4 s3 s2 s1 s0 sdone sfail] engine
 .model engine d_cosim simulation="ivlng" sim_args=["{ROOT}/build/trim/felbiquad_trim_cosim.vvp"]
 abits [s5 s4 s3 s2 s1 s0 sdone sfail] [t5 t4 t3 t2 t1 t0 done fail] bits
-.model bits dac_bridge out_low=0 out_high={VDDL} t_rise=2n t_fall=2n
+.model bits dac_bridge out_low=0 out_high={VDDL} t_rise=20n t_fall=20n
+
+* breakpoints 0.5 ns after each 20 us strobe of the wrapper, where alone the trim bits change
+vstrobe strobe 0 pulse(0 1 0.5n 1n 1n 1n 20u)
+rstrobe strobe 0 1meg
 .control
 save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(done) v(fail)
-tran 100n {STOP} 0 100n
+tran 100n {STOP} 0 200n
 rusage time tranpoints
 let code = 0
 let weight = 1

@@ -169,7 +169,11 @@ Run time
 The ``trim`` testbench runs the engine in Icarus under ngspice's d_cosim on the transistor filter.
 The tester clock is made inside the Verilog wrapper ``felbiquad_trim_cosim``, so no clock edge sets
 an analog breakpoint, and only the comparator edges and the trim bits cross between the domains. The
-comparator bridges switch only at analog time points, so the step is held at 100 ns.
+wrapper hands the trim bits, done and fail to the deck only at 20 us strobes, and the deck sets a
+breakpoint 0.5 ns after each, so d_cosim never has to cut a time step it has already run. The
+slicers' own edges are fast, so the truncation error control places the comparator bridges' time
+points, and the step limit is 200 ns. At 100 ns the search returned the same code at all three
+corners.
 
 .. list-table:: trim run cost
    :header-rows: 1

@@ -46,6 +46,14 @@ module felbiquad_trim_cosim (
         .fail     (fail)
     );
 
-    assign status = {trim, done, fail};
+    // the deck sets an analog breakpoint 0.5 ns after every strobe, so each
+    // change of the trim bits falls inside an analog step's delay window and
+    // d_cosim never has to cut a step that the co-simulation has already run
+    localparam real STROBE = 20000.0;
+
+    initial forever begin
+        status = {trim, done, fail};
+        #(STROBE);
+    end
 
 endmodule

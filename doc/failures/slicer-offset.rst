@@ -75,9 +75,9 @@ The preamplifier is now linear and the hysteresis sits after two gain stages.
 
 The testbench now sweeps each slicer on its own over +-20 mV in 0.1 mV steps, up and then down. A
 sweep point that fails to converge is rescued at the sources' time-zero values, and Newton can also
-land on a latch's unstable middle branch. Both happened with the slicers swept together: with the
-default DC iteration limit, a rescued point gave both slicers of one sample at ss_cold a hysteresis
-of 0.15 mV, and with a higher limit the node-2 slicer's flip pulled the input slicer's latch onto its
+land on a latch's unstable middle branch. Both happened with the slicers swept together: with a DC
+iteration limit of 500, a rescued point gave both slicers of one sample at ss_cold a hysteresis
+of 0.15 mV, and with a limit of 2000 the node-2 slicer's flip pulled the input slicer's latch onto its
 middle branch in another sample. The sines are therefore zeroed for the sweeps, each trip is read on
 the sweep value, the DC iteration limit is 2000, and the trip figures are not printed when any sweep
 point leaves the swept latch within 0.1 V of balance. With a 2 mV and a 3 mV source in series with

@@ -20,6 +20,10 @@ atrim [in_sign out_sign] [t5 t4 t3 t2 t1 t0 done fail] engine
 abits [t5 t4 t3 t2 t1 t0 done fail] [a5 a4 a3 a2 a1 a0 adone afail] bits
 .model bits dac_bridge out_low = 0 out_high = 1
 
+* breakpoints 0.5 ns after each 20 us strobe of the wrapper
+vstrobe strobe 0 pulse(0 1 0.5n 1n 1n 1n 20u)
+rstrobe strobe 0 1meg
+
 * The adc bridges switch only at analog time points, so the 50 ns step
 * bounds each comparator edge error at 0.13 count. With -D pilot the run
 * stops after two codes, which end at 0.875 ms.
