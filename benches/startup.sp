@@ -2,7 +2,7 @@ start-up from every node at 0 v (the operating point at zero supply), codes 0, 3
 .include $ROOT/design/felbiquad.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
-* the default trtol of 7 stalled the power-up ramp near 1.1 v
+* the default trtol of 7 stalls the power-up ramp at ss_cold
 .option trtol=1
 xdut vdd 0 vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 trim_en in_sign out_sign felbiquad
 .control
@@ -13,7 +13,7 @@ foreach setting 0 32 63
   alterparam istart=0
   alterparam amp=0
   reset
-  tran 1u 1m 0 2u
+  tran 1u 1m 0 10u
   let cm1 = (v(xdut.xcore.n1p)+v(xdut.xcore.n1n))/2 - v(vcm)
   let cm2 = (v(outp)+v(outn))/2 - v(vcm)
   meas tran error1 find cm1 at=0.99m
