@@ -129,9 +129,7 @@ that covers each row and whether it is schematic or model. Every run named here 
      - high
      - A project row requires the cubic coefficient with the auxiliary pair on to be less than half of
        that with it off.
-     - Row ``gm_cubic`` on ``gm_dc`` (schematic): 0.059 / 0.102 / 0.424 at tt / ss_cold / ff_hot.
-       ``gm_dc`` takes vaux from an ideal source 0.30 V above vzero, so a fault in the DAC's vaux tap
-       does not reach it yet. The planted vaux fault is not built yet.
+     - As D4.
    * - C9
      - With fixed-seed mismatch the cells' mirror errors and the CMFB tails' mismatch put 10 to 20 mV
        of common mode at f and 2f on the nodes, because the CMFB held each node with only 0.5 uS. THD
@@ -156,7 +154,8 @@ that covers each row and whether it is schematic or model. Every run named here 
      - ``gm_dc`` at tt: common-mode current 0.03 nA a output, vbnc 1.667 V as in ``bias_dc``.
 
 Rows D1 to D12 are the findings of the review of the first cut and of the revised plan. Their
-results come from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit c5fa506, with
+results come from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit c5fa506, except
+D4, D7 and D8, which give the run of commit 4e2235a, with
 felbiquad_gm and felbiquad_cmfb extracted from their layouts (parasitic capacitance) in every
 instance and the bias block, the DAC and the slicers from the schematic, unless the row says
 otherwise.
@@ -202,10 +201,10 @@ otherwise.
      - high
      - ``gm_dc`` takes vtune, vzero and vaux from felbiquad_bias and felbiquad_dac at the corner's
        trimmed code.
-     - Row ``gm_cubic``: 0.191 at tt, 0.087 at ss_cold and 5.28 at ff_hot. It fails at ff_hot and stands in ``signoff/pending``
-       (``doc/failures/aux-fixed-tap.rst``). The planted vaux fault is written
-       (``tests/faults/vaux_wrong_tap.patch``) and reads 8.81 at ff_hot under ``signoff run
-       --only faults`` (schematic), but it is not listed as a [[fault]] while the clean row fails.
+     - Row ``gm_cubic`` (extracted, clean-clone CI run of 4e2235a): 0.051 at tt, 0.040 at ss_cold and
+       0.197 at ff_hot, after vaux was given a second tree that follows the code
+       (``doc/failures/aux-fixed-tap.rst``). The planted vaux fault
+       (``tests/faults/vaux_wrong_tap.patch``) fails the row in the same run.
    * - D5
      - The passband gain follows the input common mode.
      - medium
@@ -224,13 +223,13 @@ otherwise.
      - medium
      - The thd record cut from 4 ms to 2.5 ms and the power record from 2 ms to 1.5 ms, each checked
        to give the same figure. Run times in ``doc/run_times.rst``.
-     - The whole ``.ci/run``: 36 min of wall time on 8 cores, over the 30-minute target, with two other simulation jobs sharing the machine. The run failed on the trim errors of D6 and on a function error at ss_cold (``signoff/pending``).
+     - Run of 4e2235a, with function and startup cut to what their figures need: the whole ``.ci/run`` took 52.9 min of wall time on 8 cores, over the 30-minute target, and the trim at 31 to 32 min a corner set its length (``signoff/pending``).
    * - D8
      - The cutoff budget used wrong conversions and did not close.
      - high
      - C2's floating cut to 77 um sides after the extracted core's seeds read up to 10329 Hz at
        ff_hot with 78 um.
-     - As D2, and ``trim`` at three corners: no figure in this run. At every corner the co-simulation stopped 0.37 to 1.58 ms into the trim with a time reversal in the Icarus shim, then a time step too small at the edge of a trim bit (``signoff/pending``). With the slicers' first cut the same testbench on the extracted core gave 9988 Hz (tt, code 29), 9965 Hz (ss_cold, code 51) and 10081 Hz (ff_hot, code 8), with C2 at 78 um sides.
+     - As D2, and ``trim`` through the slicers in the run of 4e2235a: 9828 to 9832 Hz at tt (code 34), 9801 to 9807 Hz at ss_cold (code 52) and 9937 to 9941 Hz at ff_hot (code 16), after the trim bits were handed to the deck at strobes (``doc/failures/trim-time-reversal.rst``).
    * - D9
      - Waiting for a level to hold stamped a chattering output late.
      - high

@@ -2,13 +2,14 @@ Run times
 =========
 
 The table gives the elapsed time of every testbench run in the ``signoff run`` of
-``signoff/felbiquad.toml`` inside ``.ci/run`` on a clean clone of commit c5fa506, as
+``signoff/felbiquad.toml`` inside ``.ci/run`` on a clean clone of commit 4e2235a, as
 ``scripts/run_times.py build/signoff`` reads it from each run's command and log files. Each run is
-one ngspice thread. The machine had 8 cores and ran two other simulation jobs beside CI, so every
-figure is longer than on an idle machine. The three trim runs ended early with the error listed in
-``signoff/pending`` (0.37 to 1.58 ms of the 3.1 ms trim), so their full length is not in the table.
-The trim pilot on the extracted core, run alone before it with the slicers' first cut, took 1374 s
-of analysis for 77,915 time points at tt, against 993 s on the schematic.
+one ngspice thread and eight ran side by side. For its first 12 minutes the machine also ran up to six
+simulations of other jobs. The whole ``.ci/run`` took 3173 s (52.9 minutes) of wall time, against the
+30 minutes of the plan, and the trim set its length: each corner's co-simulation took 31 to 32
+minutes of analysis for 64,000 to 65,000 time points (29 to 30 ms a point). The strobe runs of
+``doc/failures/trim-time-reversal.rst``, on the DAC before its vaux tree and with fewer runs beside
+them, took 13 to 14 ms a point. The open item is in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -18,70 +19,70 @@ of analysis for 77,915 time points at tt, against 993 s on the schematic.
      - minutes, all runs
      - longest run, minutes
      - longest at
-   * - thd
-     - 13
-     - 64.0
-     - 5.8
-     - ff_hot
-   * - function
-     - 5
-     - 49.0
-     - 13.5
-     - tt
    * - trim
      - 3
-     - 44.3
-     - 25.8
+     - 96.4
+     - 32.6
      - ss_cold_temp_27_vdd_3.3
+   * - thd
+     - 13
+     - 90.4
+     - 9.6
+     - tt
+   * - function
+     - 5
+     - 40.8
+     - 9.8
+     - tt
+   * - slicer
+     - 8
+     - 40.2
+     - 12.0
+     - ss_cold
    * - startup
      - 3
-     - 21.4
-     - 7.8
+     - 27.7
+     - 9.4
      - ff_hot
    * - trim_ac
      - 14
-     - 16.7
-     - 1.7
-     - tt_temp_27_vdd_3.3_sample_4
-   * - slicer
-     - 8
-     - 13.4
-     - 3.4
-     - ss_cold
-   * - gm_dc
-     - 3
-     - 5.1
-     - 2.4
-     - ff_hot
-   * - power
-     - 1
-     - 3.7
-     - 3.7
-     - tt
-   * - headroom
-     - 1
-     - 3.6
-     - 3.6
-     - ss_cold
+     - 22.3
+     - 3.3
+     - tt_temp_27_vdd_3.3_sample_2
    * - hold
      - 3
-     - 3.5
-     - 1.3
+     - 8.1
+     - 3.0
      - tt_temp_27_vdd_3.3
+   * - headroom
+     - 1
+     - 6.7
+     - 6.7
+     - ss_cold
+   * - power
+     - 1
+     - 6.3
+     - 6.3
+     - tt
    * - cmfb
      - 3
-     - 2.5
-     - 0.9
-     - ss_cold
+     - 6.1
+     - 2.3
+     - tt
+   * - gm_dc
+     - 3
+     - 5.6
+     - 2.6
+     - tt
    * - noise
      - 3
-     - 1.7
-     - 0.7
+     - 3.1
+     - 1.2
      - tt
    * - gm_block
      - 3
-     - 0.6
-     - 0.3
+     - 0.5
+     - 0.2
      - ss_cold
    * - thd_floor
      - 3
@@ -92,7 +93,7 @@ of analysis for 77,915 time points at tt, against 993 s on the schematic.
      - 3
      - 0.1
      - 0.0
-     - tt
+     - ss_cold
    * - reset
      - 1
      - 0.0
@@ -100,11 +101,6 @@ of analysis for 77,915 time points at tt, against 993 s on the schematic.
      - tt
    * - all
      - 70
-     - 229.7
-     -  
-     -  
-
-The whole ``.ci/run`` took 36 minutes of wall time, over the 30 minutes it must fit in. The thd
-record was cut from 4 ms to 2.5 ms and the power record from 2 ms to 1.5 ms before this run, each
-giving the same figure as before. ``function`` and ``startup`` start from power-up on the extracted
-core and are the next decks to shorten.
+     - 354.3
+     - 
+     - 

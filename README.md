@@ -7,14 +7,16 @@ pseudo-differential pair of composite NMOS-PMOS transistors, whose auxiliary pai
 and strong inversion, cancels the main pair's cubic term by direct addition. A differential-difference
 CMFB amplifier holds each integrator's common mode, a cascode bias mirror runs from a 1 uA bench
 current, and an rppd resistor-string DAC sets the PMOS gate voltage of every composite pair, and with
-it the cutoff.
+it the cutoff. A second tree on the same string biases the auxiliary pairs. Its lead over the first
+grows toward low codes, where fast process trims and the main pair is nearly linear, so the
+auxiliary pair cancels the cubic term at every trimmed code.
 
 ```
  inp/inn --[gm1]--+-- n1: c1, cmfb1 --[gm3]--+-- outp/outn --> adc sampler, 1 pf a side
                   |                          |
                   +--[gm2]<-- out (inverted) +--[gm4]<-- out (inverted, damping)
  ibias 1 ua --> [bias: cascode mirror, replica composite] --> vcm, vbp, vbpc, vbnc, vbtail
- trim[5:0], 1.2 v --> [dac: level shifters, rppd string, 126-gate tree] --> vtune, vzero, vaux
+ trim[5:0], 1.2 v --> [dac: level shifters, rppd string, vtune and vaux trees] --> vtune, vzero, vaux
  inp/inn, outp/outn --> [two slicers, on while trim_en] --> in_sign, out_sign, 1.2 v
 ```
 
@@ -38,38 +40,38 @@ it the cutoff.
 felbiquad_gm and felbiquad_cmfb are drawn (`make layout`, `doc/layout_gm.png`, `doc/layout_cmfb.png`)
 and every instance of them in the filter is simulated from its extraction with parasitic
 capacitance. The bias block, the DAC and the slicers are schematic with estimated wire loads. Every
-figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit c5fa506, at
+figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit 4e2235a, at
 the code each testbench finds at 27 C and 3.3 V with the corner's process and then holds at the
-corner's temperature and supply. That run failed: the trim co-simulation stopped at every corner and
-the power-up of `function` at ss_cold lost its time step, both listed in `signoff/pending`. It took
-36 minutes of wall time on 8 cores shared with two other simulation jobs.
+corner's temperature and supply. Every built row is met. The run took 52.9 minutes of wall time on
+8 cores, over the 30 minutes of the plan (see `signoff/pending`).
 
 | row | specification | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| cutoff after the production trim through the slicers (`trim`) | 9.7 to 10.3 kHz | no figure, see pending | no figure | no figure |
-| cutoff at the code nearest -90 degrees, fixed seeds, 27 C, 3.3 V (`trim_ac`) | 9.7 to 10.3 kHz | 9861 to 10058 Hz, 4 seeds | 9865 to 10178 Hz over ss_cold and ff_hot, 5 seeds each | |
-| held-code cutoff change over 0 to 70 C and 3.0 to 3.6 V (`hold`) | at most 15% (stretch 10%) | 3.1 to 7.5% over the corners | | |
-| THD at 1.0 Vpp, 1 kHz (`thd`) | at most -40 dBc (stretch -46) | -50.8 dBc | -53.0 dBc | -48.8 dBc |
-| THD, worst of five fixed seeds (`thd`) | at most -40 dBc (project target -46) | -47.6 dBc | -49.5 dBc | |
-| 2 kHz common-mode ripple at node 1 (`thd`) | | 2.62 mV | 2.47 mV | 2.82 mV |
+| cutoff after the production trim through the slicers (`trim`) | 9.7 to 10.3 kHz | 9828 to 9832 Hz, code 34 | 9801 to 9807 Hz, code 52 | 9937 to 9941 Hz, code 16 |
+| cutoff at the code nearest -90 degrees, fixed seeds, 27 C, 3.3 V (`trim_ac`) | 9.7 to 10.3 kHz | 9763 to 9917 Hz, 4 seeds | 9750 to 10021 Hz over ss_cold and ff_hot, 5 seeds each | |
+| held-code cutoff change over 0 to 70 C and 3.0 to 3.6 V (`hold`) | at most 15% (stretch 10%) | 2.9 to 7.8% over the corners | | |
+| THD at 1.0 Vpp, 1 kHz (`thd`) | at most -40 dBc (stretch -46) | -51.2 dBc | -53.1 dBc | -50.0 dBc |
+| THD, worst of five fixed seeds (`thd`) | at most -40 dBc (project target -46) | -47.1 dBc | -48.4 dBc | |
+| 2 kHz common-mode ripple at node 1 (`thd`) | | 2.64 mV | 2.48 mV | 2.85 mV |
 | THD floor on a passive RC (`thd_floor`) | at most -70 dBc | | -97.3 dBc worst | |
-| least saturation margin over a 1.0 Vpp cycle (`headroom`) | at least 0 mV | | 109.7 mV | |
-| input-referred noise, 1 Hz to 10 kHz (`noise`) | at most 100 uVrms | 71.2 to 81.9 uVrms over the corners | | |
-| CMFB phase margin, both loops, trimmed code and code 63 (`cmfb`) | at least 50 degrees | 76.5 to 81.5 over the corners | | |
+| least saturation margin over a 1.0 Vpp cycle (`headroom`) | at least 0 mV | | 108.4 mV | |
+| input-referred noise, 1 Hz to 10 kHz (`noise`) | at most 100 uVrms | 72.2 to 85.1 uVrms over the corners | | |
+| CMFB phase margin, both loops, trimmed code and code 63 (`cmfb`) | at least 50 degrees | 77.1 to 81.5 over the corners | | |
 | common mode against vcm 1 ms after power-up, codes 0, 32, 63 (`startup`) | at most 50 mV | 7.9 to 11.0 mV over the corners | | |
-| supply power, 1.0 Vpp at 1 kHz, trim_en low (`power`) | at most 150 uW | 104.8 uW (111.5 uW in trim mode) | | |
-| passband gain at 1 kHz from power-up (`function`) | -0.5 to 0.5 dB at tt | -0.178 dB | no figure, see pending | -0.246 dB |
-| 40 kHz attenuation against 1 kHz (`function`) | at least 20 dB | 23.7 dB | no figure | 24.6 dB |
-| passband gain, input common mode -10 and 30 mV off vcm (project row) | -0.5 to 0.5 dB | -0.363 / 0.359 dB | | |
-| cubic coefficient, auxiliary pair on against off, chip bias (`gm_dc`, project row) | at most 0.5 | 0.191 | 0.087 | 5.28, unmet |
-| slicer delay difference, 0.5 and 0.35 V tones (`slicer`, schematic) | at most 55 ns | 16.6 to 22.4 ns over the corners, 26.8 ns worst of five seeds at tt | | |
-| slicer offset, five seeds (`slicer`, schematic) | at most 5 mV | 3.7 mV | | |
+| supply power, 1.0 Vpp at 1 kHz, trim_en low (`power`) | at most 150 uW | 107.9 uW | | |
+| passband gain at 1 kHz from power-up (`function`) | -0.5 to 0.5 dB at tt | -0.160 dB | -0.133 dB | -0.215 dB |
+| 40 kHz attenuation against 1 kHz (`function`) | at least 20 dB | 23.7 dB | 23.1 dB | 24.7 dB |
+| passband gain, input common mode -10 and 30 mV off vcm (project row) | -0.5 to 0.5 dB | -0.324 / 0.316 dB | | |
+| cubic coefficient, auxiliary pair on against off, chip bias (`gm_dc`, project row) | at most 0.5 | 0.051 | 0.040 | 0.197 |
+| slicer delay difference, 0.5 and 0.35 V tones (`slicer`, schematic) | at most 55 ns | 16.7 to 22.5 ns over the corners, 31.7 ns worst of five seeds at tt | | |
+| slicer offset, five seeds (`slicer`, schematic) | at most 5 mV | 3.9 mV | | |
+| slicer hysteresis (`slicer`, schematic) | 2 to 8 mV | 2.7 to 3.9 mV over the corners | | |
 | slicer current on / off (`slicer`, schematic) | 2 uA / 10 nA | 1.69 uA / 0.42 nA worst | | |
 | slicer input capacitance and its change (`slicer`, schematic) | 50 fF | 44.9 fF, 19.1 fF | | |
 | unknown trim engine outputs after reset (`reset`, Icarus) | 0 | 0 | | |
 
 Both drawn cells pass DRC and LVS in `signoff/felbiquad_gm.toml` and `signoff/felbiquad_cmfb.toml`,
-whose planted crossed finger is caught by LVS. `make rules` measures LU.b and the wide-metal
+whose planted crossed finger is caught by LVS. The planted vaux fault (`tests/faults/vaux_wrong_tap.patch`) fails row `gm_cubic` in the same run. `make rules` measures LU.b and the wide-metal
 spacings on both cells (`doc/rules.rst`). The crossings are in `doc/crossings.rst` and the input
 common-mode sweep in `doc/input_cm.rst`.
 
