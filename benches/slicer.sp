@@ -167,6 +167,7 @@ alter @vout[sin] = [ 0 0 10k 0 0 0 ]
 option itl1=500 itl2=2000
 save v(outin) v(outout) v(xsin.a3) v(xsin.b3) v(xsout.a3) v(xsout.b3)
 set latched = 1
+* written out per slicer: inside a foreach loop meas finds no vector made by let
 dc vin -20m 20m 0.1m
 meas dc up when v(outin)=half rise=1
 set up_in = "$&up"
