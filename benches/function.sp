@@ -18,10 +18,10 @@ alterparam amp=0.2
 * tree 4 us in at ss_cold and stall the transient
 alterparam vstart=0
 
-* 0.2 ms to settle, then the two periods that the post script reads
+* 0.25 ms to settle, then the period that the post script reads
 alterparam fin=1k
 reset
-tran 0.5u 2.25m 0.2m 2u
+tran 0.5u 1.25m 0.2m 2u
 let outd = v(outp)-v(outn)
 let ind = v(inp)-v(inn)
 linearize outd ind

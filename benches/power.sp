@@ -6,11 +6,11 @@ xdut vdd 0 vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 
 .include $ROOT/benches/trim_search.inc
 .control
 save vdd#branch vddl#branch v(ibias) v(vdd) v(vddl)
-tran 1u 1.5m 0 2u
+tran 1u 1.2m 0 2u
 let drawn = -v(vdd)*vdd#branch - v(vddl)*vddl#branch + v(ibias)*1u
 let logic = -vddl#branch
-meas tran average_w avg drawn from=0.5m to=1.5m
-meas tran logic_a avg logic from=0.5m to=1.5m
+meas tran average_w avg drawn from=0.2m to=1.2m
+meas tran logic_a avg logic from=0.2m to=1.2m
 let supply_uw = average_w*1e6
 let logic_na = logic_a*1e9
 print supply_uw logic_na

@@ -56,9 +56,10 @@ def thd_dbc(time, values, frequency, highest=9, periods=2):
     return 10 * math.log10(max(power, 1e-30) / fundamental ** 2)
 
 
-def gain_db(time, columns, frequency):
+def gain_db(time, columns, frequency, periods=2):
     """Gain of column outd against ind at one frequency, in dB."""
-    return 20 * math.log10(amplitude(time, columns["outd"], frequency) / amplitude(time, columns["ind"], frequency))
+    return 20 * math.log10(amplitude(time, columns["outd"], frequency, 1, periods)
+                           / amplitude(time, columns["ind"], frequency, 1, periods))
 
 
 def dbc(value, reference):
@@ -68,9 +69,20 @@ def dbc(value, reference):
 def main(argv):
     """thd RECORD FREQUENCY: thd_dbc, hd2_dbc, hd3_dbc of column outd, and the cm ripple of cm1 and cm2 at twice FREQUENCY.
     gain RECORD FREQUENCY NAME: NAME_db, the tone of outd against ind.
-    function PASSBAND LOW STOPBAND HIGH: gain_db at LOW and atten_db, the gain at LOW less the gain at HIGH."""
+    function PASSBAND LOW STOPBAND HIGH: gain_db at LOW and atten_db, the gain at LOW less the gain at HIGH.
+    --periods N: the window, the last N whole periods of each record (2 if not given)."""
+    periods = 2
+    if "--periods" in argv:
+        at = argv.index("--periods")
+        try:
+            periods = int(argv[at + 1])
+        except (IndexError, ValueError):
+            raise SystemExit("spectrum.py: --periods needs a whole number")
+        if periods < 1:
+            raise SystemExit("spectrum.py: --periods needs at least one period")
+        argv = argv[:at] + argv[at + 2:]
     if len(argv) < 3:
-        raise SystemExit("usage: spectrum.py thd|gain|function RECORD FREQUENCY [NAME | RECORD FREQUENCY]")
+        raise SystemExit("usage: spectrum.py thd|gain|function RECORD FREQUENCY [NAME | RECORD FREQUENCY] [--periods N]")
     mode, path, frequency = argv[0], os.path.join(os.environ.get("SIGNOFF_DIR", "."), argv[1]), float(argv[2])
     time, columns = load(path)
     missing = [name for name in ("outd", "ind") if name not in columns]
@@ -78,21 +90,21 @@ def main(argv):
         raise SystemExit(f"{path}: no column {', '.join(missing)}")
     out = columns["outd"]
     if mode == "thd":
-        fundamental = amplitude(time, out, frequency)
-        print(f"thd_dbc = {thd_dbc(time, out, frequency):.3f}")
+        fundamental = amplitude(time, out, frequency, 1, periods)
+        print(f"thd_dbc = {thd_dbc(time, out, frequency, periods=periods):.3f}")
         for order in (2, 3):
-            print(f"hd{order}_dbc = {dbc(amplitude(time, out, frequency, order), fundamental):.3f}")
+            print(f"hd{order}_dbc = {dbc(amplitude(time, out, frequency, order, periods), fundamental):.3f}")
         for name in ("cm1", "cm2"):
             if name in columns:
-                print(f"{name}_ripple_mv = {1e3 * amplitude(time, columns[name], frequency, 2):.4f}")
+                print(f"{name}_ripple_mv = {1e3 * amplitude(time, columns[name], frequency, 2, periods):.4f}")
     elif mode == "function" and len(argv) == 5:
-        passband = gain_db(time, columns, frequency)
+        passband = gain_db(time, columns, frequency, periods)
         stop_time, stop_columns = load(os.path.join(os.environ.get("SIGNOFF_DIR", "."), argv[3]))
-        stopband = gain_db(stop_time, stop_columns, float(argv[4]))
+        stopband = gain_db(stop_time, stop_columns, float(argv[4]), periods)
         print(f"gain_db = {passband:.4f}")
         print(f"atten_db = {passband - stopband:.4f}")
     elif mode == "gain" and len(argv) == 4:
-        print(f"{argv[3]}_db = {gain_db(time, columns, frequency):.4f}")
+        print(f"{argv[3]}_db = {gain_db(time, columns, frequency, periods):.4f}")
     else:
         raise SystemExit(f"unknown mode {mode}")
 

@@ -26,7 +26,7 @@ vstrobe strobe 0 pulse(0 1 0.5n 1n 1n 1n 20u)
 rstrobe strobe 0 1meg
 .control
 save v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(done) v(fail)
-tran 100n {STOP} 0 200n
+tran 100n {STOP} 0 500n
 rusage time tranpoints
 let code = 0
 let weight = 1

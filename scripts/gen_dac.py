@@ -73,6 +73,8 @@ def tree_lines(element, gates, nodes, leaves, out):
             lines += element(f"{gates}{bit}_{2 * pair + 1}", level[2 * pair + 1], join, f"b{bit}", f"bb{bit}")
             upper.append(join)
         level = upper
+    # a binary tree of 64 leaves has 126 elements
+    assert len(lines) == (2 * CODES - 2) * len(element("", "", "", "", ""))
     return lines
 
 

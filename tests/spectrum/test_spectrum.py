@@ -102,3 +102,35 @@ def test_function_needs_both_records(tmp_path):
     result = run(tmp_path, "function", "passband.txt", "1000", "stopband.txt", "40000")
     assert result.returncode != 0
     assert "atten_db" not in result.stdout
+
+
+def test_one_period_window(tmp_path):
+    tones = {"outd": [(0.5, 1e3, 0.3), (0.0025, 2e3, 1.0), (0.005, 3e3, -0.4)], "ind": [(0.5, 1e3, 0.0)]}
+    record(tmp_path / "record.txt", tones, stop=1.4e-3, start=0.2e-3)
+    result = run(tmp_path, "thd", "record.txt", "1000", "--periods", "1")
+    assert result.returncode == 0, result.stderr
+    got = figures(result.stdout)
+    assert got["thd_dbc"] == pytest.approx(10 * math.log10((0.0025 ** 2 + 0.005 ** 2) / 0.25), abs=0.05)
+    assert got["hd2_dbc"] == pytest.approx(-46.02, abs=0.05)
+    assert got["hd3_dbc"] == pytest.approx(-40.0, abs=0.05)
+    # the same 1.2 periods hold no two
+    result = run(tmp_path, "thd", "record.txt", "1000")
+    assert result.returncode != 0
+    assert "thd_dbc" not in result.stdout
+
+
+def test_one_period_function(tmp_path):
+    record(tmp_path / "passband.txt", {"outd": [(0.099, 1e3, -0.1)], "ind": [(0.1, 1e3, 0.0)]}, stop=1.25e-3, start=0.2e-3)
+    record(tmp_path / "stopband.txt", {"outd": [(0.0062, 4e4, -2.0)], "ind": [(0.1, 4e4, 0.0)]},
+           step=0.1e-6, stop=0.25e-3, start=0.19e-3)
+    got = figures(run(tmp_path, "function", "passband.txt", "1000", "stopband.txt", "40000", "--periods", "1").stdout)
+    assert got["gain_db"] == pytest.approx(20 * math.log10(0.99), abs=0.005)
+    assert got["atten_db"] == pytest.approx(20 * math.log10(0.99 / 0.062), abs=0.01)
+
+
+@pytest.mark.parametrize("periods", [["--periods"], ["--periods", "x"], ["--periods", "0"], ["--periods", "1.5"]])
+def test_bad_periods_fail(tmp_path, periods):
+    record(tmp_path / "record.txt", {"outd": [(0.5, 1e3, 0.0)], "ind": [(0.5, 1e3, 0.0)]})
+    result = run(tmp_path, "thd", "record.txt", "1000", *periods)
+    assert result.returncode != 0
+    assert "thd_dbc" not in result.stdout
