@@ -1,4 +1,4 @@
-start-up from every node at 0 v (the operating point at zero supply), codes 0, 32 and 63
+start-up from every node at 0 v (the operating point at zero supply), codes 0 and 63
 .include $ROOT/design/felbiquad.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
@@ -7,7 +7,8 @@ start-up from every node at 0 v (the operating point at zero supply), codes 0, 3
 xdut vdd 0 vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 trim_en in_sign out_sign felbiquad
 .control
 save v(outp) v(outn) v(vcm) v(xdut.xcore.n1p) v(xdut.xcore.n1n)
-foreach setting 0 32 63
+* the two ends of the tuning range, lowest and highest cell gm
+foreach setting 0 63
   alterparam code=$setting
   alterparam vstart=0
   alterparam istart=0

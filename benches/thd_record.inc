@@ -1,7 +1,7 @@
-* 1 khz record; the post script reads the period after 0.3 ms, 13 time constants of the poles
+* 1 khz record; the post script reads the period after 0.2 ms, 9 time constants of the poles
 .control
 save v(outp) v(outn) v(inp) v(inn) v(xdut.xcore.n1p) v(xdut.xcore.n1n)
-tran 0.5u 1.3m 0.25m 1u
+tran 0.5u 1.2m 0.15m 1u
 let outd = v(outp)-v(outn)
 let ind = v(inp)-v(inn)
 let cm1 = (v(xdut.xcore.n1p)+v(xdut.xcore.n1n))/2

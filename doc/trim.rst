@@ -172,8 +172,9 @@ an analog breakpoint, and only the comparator edges and the trim bits cross betw
 wrapper hands the trim bits, done and fail to the deck only at 20 us strobes, and the deck sets a
 breakpoint 0.5 ns after each, so d_cosim never has to cut a time step it has already run. The
 slicers' own edges are fast, so the truncation error control places the comparator bridges' time
-points, and the step limit is 200 ns. At 100 ns the search returned the same code at all three
-corners.
+points, and the step limit is 500 ns. At 200 and 500 ns the search returned the same codes at all
+three corners, as did 100 and 200 ns on the DAC before its vaux tree (failure note "Trim
+co-simulation stopped by a time reversal").
 
 .. list-table:: trim run cost
    :header-rows: 1

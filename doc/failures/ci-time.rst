@@ -1,0 +1,78 @@
+CI over its 30 minutes
+======================
+
+The clean-clone ``.ci/run`` of commit 4e2235a took 52.9 minutes on 8 cores against the plan's 30.
+Its ``signoff run`` of ``signoff/felbiquad.toml`` held 70 runs and 354 run-minutes (the sum of every
+run's elapsed time), and the trim co-simulation took 31 to 32 minutes a corner.
+
+Cause: the decks were longer than their figures need, and that run shared the machine with up to six
+other simulations for its first 12 minutes, while the three trim runs, which start first, were under
+way. A trim run took 29 ms a time point there and 16 to 19 ms with three to seven runs beside it.
+Every ngspice run of ``signoff`` is already on one thread (its ``.spiceinit`` sets
+``num_threads=1``). Most time points of a filter run fall on edges: in a 2.9 ms trim run at tt with
+a 200 ns step limit (on the trial DAC below), 41% of the 51,450 accepted points lay within 0.3 us of
+the ADC sampler's clock edges, 7% at the 20 us strobes and about a quarter at the slicers' edges.
+
+Fix: each deck cut to what its figure needs, each change checked by ``signoff sim`` on the
+working tree with felbiquad_gm and felbiquad_cmfb extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - change
+     - check
+   * - thd, thd_floor
+     - one period after 0.2 ms (9 time constants of the poles) instead of two after 0.5 ms, read by
+       ``spectrum.py --periods 1``
+     - one period after 0.2 ms gave -51.226 and -53.091 dBc at tt and ss_cold and worst seeds of
+       -47.114 (tt) and -48.351 dBc (ss_cold), and after 0.3 ms -49.976 dBc at ff_hot, the
+       two-period figures of 4e2235a within their rounding
+   * - function
+     - one passband period after 0.25 ms of power-up, and the stopband from the operating point
+       over 0.215 ms instead of from power-up over 0.25 ms
+     - one passband period gave -0.1599 dB and 23.658 dB at tt, as two periods did
+   * - startup
+     - codes 0 and 63 instead of 0, 32 and 63
+     - in the run of 59b2c28 the error at code 32 lay between those at codes 0 and 63 at every
+       corner (tt 8.65, 8.75 and 8.92 mV at node 1)
+   * - slicer
+     - trip sweeps over +-12 mV instead of +-20 mV
+     - hysteresis 3.1 mV at tt. A trip beyond 9 mV already fails the offset or hysteresis row.
+   * - power
+     - one period after 0.2 ms
+     - 107.93 uW at tt, as before
+   * - trim
+     - step limit 500 ns instead of 200 ns
+     - codes 34, 52 and 16 at tt, ss_cold and ff_hot, as with 200 ns, and 59,889 time points at tt
+       against 65,119
+
+The clean-clone ``.ci/run`` of 59b2c28, with every change but the stopband, startup and the 0.2 ms
+thd settling, took 34.3 minutes: 224.6 run-minutes in 30.9 minutes of ``signoff run``, the trim
+21.5 minutes a corner and 139 s for the planted fault.
+
+Tried and dropped:
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - result
+   * - SETTLE = 1 in the trim testbench
+     - the search ran 2.3 ms, but ss_cold ended with fail (tt and ff_hot gave codes 34 and 16), so
+       the testbench keeps SETTLE = 2
+   * - reltol 1e-3 in the trim search
+     - 40% fewer time points, but "Timestep too small" 1.98 ms into ss_cold
+   * - vtune tree of NMOS switches alone (the taps sit below 0.25 V, where a PMOS half never
+       conducts), 126 fewer MOS of the filter's 829
+     - about 17% less time a point, but the first operating point of ``trim_ac`` at ss_cold failed
+       in every fallback (gmin stepping, source stepping, transient), where the transmission-gate
+       tree converges, so the tree keeps its transmission gates. The likely cause is that no NMOS
+       switch conducts while the supply is stepped up from zero, which was not looked into further.
+   * - trim step limit of 1 us instead of 500 ns
+     - the same codes, with 59,812 time points at tt against 59,889, so no gain
+   * - ADC sampler clock edges of 5 ns instead of 20 ns
+     - 2,647 time points in 0.5 ms of thd against 2,626, so no gain
+   * - KLU instead of the default sparse solver
+     - a 0.1 ms trim run had reached 15 us after three times as long as the default solver took
+       for the whole 0.1 ms
