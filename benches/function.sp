@@ -1,4 +1,4 @@
-passband gain at 1 khz from power-up and attenuation at 40 khz, at the trimmed code
+passband gain at 1 khz and attenuation at 40 khz, from power-up at the trimmed code
 .include $ROOT/design/felbiquad.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
@@ -27,11 +27,9 @@ let ind = v(inp)-v(inn)
 linearize outd ind
 wrdata passband.txt outd ind
 
-* stopband from the operating point, 0.19 ms to settle
-alterparam vstart=$vcorner
 alterparam fin=40k
 reset
-tran 0.1u 0.215m 0.185m 0.2u
+tran 0.1u 0.25m 0.19m 0.2u
 let outd = v(outp)-v(outn)
 let ind = v(inp)-v(inn)
 linearize outd ind

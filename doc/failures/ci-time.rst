@@ -29,9 +29,8 @@ working tree with felbiquad_gm and felbiquad_cmfb extracted.
        -47.114 (tt) and -48.351 dBc (ss_cold), and after 0.3 ms -49.976 dBc at ff_hot, the
        two-period figures of 4e2235a within their rounding
    * - function
-     - one passband period after 0.25 ms of power-up, and the stopband from the operating point
-       over 0.215 ms instead of from power-up over 0.25 ms
-     - one passband period gave -0.1599 dB and 23.658 dB at tt, as two periods did
+     - one passband period after 0.25 ms of power-up
+     - -0.1599 dB and 23.658 dB at tt, as two periods gave
    * - startup
      - codes 0 and 63 instead of 0, 32 and 63
      - in the run of 59b2c28 the error at code 32 lay between those at codes 0 and 63 at every
@@ -47,9 +46,9 @@ working tree with felbiquad_gm and felbiquad_cmfb extracted.
      - codes 34, 52 and 16 at tt, ss_cold and ff_hot, as with 200 ns, and 59,889 time points at tt
        against 65,119
 
-The clean-clone ``.ci/run`` of 59b2c28, with every change but the stopband, startup and the 0.2 ms
-thd settling, took 34.3 minutes: 224.6 run-minutes in 30.9 minutes of ``signoff run``, the trim
-21.5 minutes a corner and 139 s for the planted fault.
+The clean-clone ``.ci/run`` of 59b2c28, before the startup change and the 0.2 ms thd settling, took
+34.3 minutes: 224.6 run-minutes in 30.9 minutes of ``signoff run``, the trim 21.5 minutes a corner
+and 139 s for the planted fault.
 
 Tried and dropped:
 
@@ -69,6 +68,9 @@ Tried and dropped:
        in every fallback (gmin stepping, source stepping, transient), where the transmission-gate
        tree converges, so the tree keeps its transmission gates. The likely cause is that no NMOS
        switch conducts while the supply is stepped up from zero, which was not looked into further.
+   * - stopband from the operating point over 0.215 ms instead of from power-up over 0.25 ms
+     - attenuation 23.656 dB at tt against 23.658 dB from power-up, but the locked row measures the
+       attenuation from power-up, so the stopband stays from power-up
    * - trim step limit of 1 us instead of 500 ns
      - the same codes, with 59,812 time points at tt against 59,889, so no gain
    * - ADC sampler clock edges of 5 ns instead of 20 ns
