@@ -23,8 +23,8 @@ that covers each row and whether it is schematic or model. Every run named here 
      - high
      - Each cell cancels its own common-mode current: half-size PMOS slaves, one to its own output and
        one through an NMOS mirror to the opposite output. The CMFB only trims mirror mismatch.
-     - ``startup`` from every node at 0 V, codes 0, 32 and 63: at most 3.2 mV from vcm at any
-       corner. ``cmfb`` with all four cells, at the trimmed code and at code 63: 77.0 to 81.8 degrees
+     - ``startup`` from every node at 0 V, codes 0 and 63: 7.9 to 11.0 mV from vcm over the corners
+       (``signoff run`` of commit a88a3ff, extracted core). ``cmfb`` with all four cells, at the trimmed code and at code 63: 77.0 to 81.8 degrees
        over the three corners, 80.9 to 81.8 at ss_cold, which holds code 63 at 0 C (schematic).
    * - R2
      - The square law's 2 kHz common-mode current gives 74 to 120 mV of ripple and HD3 near -20 dBc.
@@ -155,7 +155,7 @@ that covers each row and whether it is schematic or model. Every run named here 
 
 Rows D1 to D12 are the findings of the review of the first cut and of the revised plan. Their
 results come from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit c5fa506, except
-D4, D7 and D8, which give the run of commit 4e2235a, with
+D4 and D8, which give the run of commit 4e2235a, and D7, which gives the run of commit a88a3ff, with
 felbiquad_gm and felbiquad_cmfb extracted from their layouts (parasitic capacitance) in every
 instance and the bias block, the DAC and the slicers from the schematic, unless the row says
 otherwise.
@@ -221,9 +221,11 @@ otherwise.
    * - D7
      - CI time left little room.
      - medium
-     - The thd record cut from 4 ms to 2.5 ms and the power record from 2 ms to 1.5 ms, each checked
-       to give the same figure. Run times in ``doc/run_times.rst``.
-     - Run of 4e2235a, with function and startup cut to what their figures need: the whole ``.ci/run`` took 52.9 min of wall time on 8 cores, over the 30-minute target, and the trim at 31 to 32 min a corner set its length (``signoff/pending``).
+     - Every deck cut to what its figure needs, each cut checked to give the same figure: thd and
+       the passband on one period, power on one period, startup at codes 0 and 63, the slicer's trip
+       sweeps over +-12 mV and the trim's step limit at 500 ns. Run times in ``doc/run_times.rst``.
+     - Run of a88a3ff: the whole ``.ci/run`` took 27.2 min of wall time on 8 cores, 173.8 run-minutes in 24.0
+       minutes of ``signoff run`` and the trim 16.4 to 16.9 min a corner (failure note "CI over its 30 minutes").
    * - D8
      - The cutoff budget used wrong conversions and did not close.
      - high

@@ -2,14 +2,14 @@ Run times
 =========
 
 The table gives the elapsed time of every testbench run in the ``signoff run`` of
-``signoff/felbiquad.toml`` inside ``.ci/run`` on a clean clone of commit 4e2235a, as
+``signoff/felbiquad.toml`` inside ``.ci/run`` on a clean clone of commit a88a3ff, as
 ``scripts/run_times.py build/signoff`` reads it from each run's command and log files. Each run is
-one ngspice thread and eight ran side by side. For its first 12 minutes the machine also ran up to six
-simulations of other jobs. The whole ``.ci/run`` took 3173 s (52.9 minutes) of wall time, against the
-30 minutes of the plan, and the trim set its length: each corner's co-simulation took 31 to 32
-minutes of analysis for 64,000 to 65,000 time points (29 to 30 ms a point). The strobe runs of
-``doc/failures/trim-time-reversal.rst``, on the DAC before its vaux tree and with fewer runs beside
-them, took 13 to 14 ms a point. The open item is in ``signoff/pending``.
+one ngspice thread, eight ran side by side, and nothing else ran on the machine. The whole
+``.ci/run`` took 1631 s (27.2 minutes) of wall time: 1442 s for the ``signoff run`` of the filter,
+127 s for its planted fault, and the rest for the builds, the tests and the configurations of the two
+drawn cells. The trim co-simulation is the longest run, 16.4 to 16.9 minutes a corner for 58,900 to
+59,900 time points (973 to 1001 s of analysis). The failure note "CI over its 30 minutes" gives the
+cuts that brought the run under 30 minutes and the trials that were dropped.
 
 .. list-table::
    :header-rows: 1
@@ -21,63 +21,63 @@ them, took 13 to 14 ms a point. The open item is in ``signoff/pending``.
      - longest at
    * - trim
      - 3
-     - 96.4
-     - 32.6
-     - ss_cold_temp_27_vdd_3.3
-   * - thd
-     - 13
-     - 90.4
-     - 9.6
-     - tt
-   * - function
-     - 5
-     - 40.8
-     - 9.8
-     - tt
+     - 49.9
+     - 16.9
+     - tt_temp_27_vdd_3.3
    * - slicer
      - 8
-     - 40.2
-     - 12.0
+     - 30.3
+     - 7.5
      - ss_cold
-   * - startup
-     - 3
-     - 27.7
-     - 9.4
-     - ff_hot
+   * - thd
+     - 13
+     - 29.2
+     - 2.6
+     - tt_sample_2
+   * - function
+     - 5
+     - 20.2
+     - 4.2
+     - tt
    * - trim_ac
      - 14
-     - 22.3
-     - 3.3
+     - 12.2
+     - 1.3
      - tt_temp_27_vdd_3.3_sample_2
-   * - hold
+   * - startup
      - 3
-     - 8.1
-     - 3.0
-     - tt_temp_27_vdd_3.3
+     - 11.9
+     - 4.0
+     - ss_cold
+   * - gm_dc
+     - 3
+     - 4.6
+     - 2.1
+     - tt
    * - headroom
      - 1
-     - 6.7
-     - 6.7
+     - 3.9
+     - 3.9
      - ss_cold
    * - power
      - 1
-     - 6.3
-     - 6.3
+     - 3.1
+     - 3.1
      - tt
+   * - hold
+     - 3
+     - 3.0
+     - 1.2
+     - tt_temp_27_vdd_3.3
    * - cmfb
      - 3
-     - 6.1
-     - 2.3
-     - tt
-   * - gm_dc
-     - 3
-     - 5.6
-     - 2.6
+     - 3.0
+     - 1.1
      - tt
    * - noise
      - 3
-     - 3.1
-     - 1.2
+     - 1.9
+     - 0.8
      - tt
    * - gm_block
      - 3
@@ -86,14 +86,14 @@ them, took 13 to 14 ms a point. The open item is in ``signoff/pending``.
      - ss_cold
    * - thd_floor
      - 3
-     - 0.2
-     - 0.1
-     - tt
+     - 0.0
+     - 0.0
+     - ff_hot
    * - cmfb_block
      - 3
-     - 0.1
      - 0.0
-     - ss_cold
+     - 0.0
+     - tt
    * - reset
      - 1
      - 0.0
@@ -101,6 +101,6 @@ them, took 13 to 14 ms a point. The open item is in ``signoff/pending``.
      - tt
    * - all
      - 70
-     - 354.3
+     - 173.8
      - 
      - 

@@ -195,3 +195,7 @@ co-simulation stopped by a time reversal").
      - 3.1 ms
      - 55,596
      - 487 s
+   * - ``trim`` testbench, transistor filter, tt, whole search (extracted core, signoff run of commit a88a3ff)
+     - 2.9 ms
+     - 59,889
+     - 1001 s

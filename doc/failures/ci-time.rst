@@ -50,6 +50,11 @@ The clean-clone ``.ci/run`` of 59b2c28, before the startup change and the 0.2 ms
 34.3 minutes: 224.6 run-minutes in 30.9 minutes of ``signoff run``, the trim 21.5 minutes a corner
 and 139 s for the planted fault.
 
+The clean-clone ``.ci/run`` of a88a3ff, with every change above, took 27.2 minutes: 173.8
+run-minutes in 24.0 minutes of ``signoff run``, the trim 16.4 to 16.9 minutes a corner and 127 s for
+the planted fault. Every figure in the README's results table reads the same from it as from the
+run of 4e2235a.
+
 Tried and dropped:
 
 .. list-table::
@@ -61,7 +66,8 @@ Tried and dropped:
      - the search ran 2.3 ms, but ss_cold ended with fail (tt and ff_hot gave codes 34 and 16), so
        the testbench keeps SETTLE = 2
    * - reltol 1e-3 in the trim search
-     - 40% fewer time points, but "Timestep too small" 1.98 ms into ss_cold
+     - 40% fewer time points at tt, but "Timestep too small" 1.98 ms into ss_cold (both on the
+       trial DAC below, ss_cold at its own 0 C and 3.0 V)
    * - vtune tree of NMOS switches alone (the taps sit below 0.25 V, where a PMOS half never
        conducts), 126 fewer MOS of the filter's 829
      - about 17% less time a point, but the first operating point of ``trim_ac`` at ss_cold failed

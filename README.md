@@ -40,10 +40,10 @@ auxiliary pair cancels the cubic term at every trimmed code.
 felbiquad_gm and felbiquad_cmfb are drawn (`make layout`, `doc/layout_gm.png`, `doc/layout_cmfb.png`)
 and every instance of them in the filter is simulated from its extraction with parasitic
 capacitance. The bias block, the DAC and the slicers are schematic with estimated wire loads. Every
-figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit 4e2235a, at
+figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit a88a3ff, at
 the code each testbench finds at 27 C and 3.3 V with the corner's process and then holds at the
-corner's temperature and supply. Every built row is met. The run took 52.9 minutes of wall time on
-8 cores, over the 30 minutes of the plan (see `signoff/pending`).
+corner's temperature and supply. Every built row is met. The whole `.ci/run` took 27.2 minutes of
+wall time on 8 cores (`doc/run_times.rst`).
 
 | row | specification | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ corner's temperature and supply. Every built row is met. The run took 52.9 minut
 | least saturation margin over a 1.0 Vpp cycle (`headroom`) | at least 0 mV | | 108.4 mV | |
 | input-referred noise, 1 Hz to 10 kHz (`noise`) | at most 100 uVrms | 72.2 to 85.1 uVrms over the corners | | |
 | CMFB phase margin, both loops, trimmed code and code 63 (`cmfb`) | at least 50 degrees | 77.1 to 81.5 over the corners | | |
-| common mode against vcm 1 ms after power-up, codes 0, 32, 63 (`startup`) | at most 50 mV | 7.9 to 11.0 mV over the corners | | |
+| common mode against vcm 1 ms after power-up, codes 0 and 63 (`startup`) | at most 50 mV | 7.9 to 11.0 mV over the corners | | |
 | supply power, 1.0 Vpp at 1 kHz, trim_en low (`power`) | at most 150 uW | 107.9 uW | | |
 | passband gain at 1 kHz from power-up (`function`) | -0.5 to 0.5 dB at tt | -0.160 dB | -0.133 dB | -0.215 dB |
 | 40 kHz attenuation against 1 kHz (`function`) | at least 20 dB | 23.7 dB | 23.1 dB | 24.7 dB |
