@@ -73,7 +73,7 @@ The preamplifier is now linear and the hysteresis sits after two gain stages.
   input.
 - The PMOS copies into the single-ended stage are 3 times the latch diode, for a fast edge at c.
 
-The testbench now sweeps each slicer on its own over +-20 mV in 0.1 mV steps, up and then down. A
+The testbench now sweeps each slicer on its own over +-12 mV in 0.1 mV steps, up and then down. A
 sweep point that fails to converge is rescued at the sources' time-zero values, and Newton can also
 land on a latch's unstable middle branch. Both happened with the slicers swept together: with a DC
 iteration limit of 500, a rescued point gave both slicers of one sample at ss_cold a hysteresis

@@ -29,7 +29,8 @@ With the strobe, a copy of the testbench on the extracted core ran the whole sea
 and ff_hot with no reversal and no warning from d_cosim. It returned codes 27, 42 and 13, with
 cutoffs of 9851, 9815 and 9887 Hz (82,138, 79,179 and 82,148 time points). With the step limit
 raised from 100 to 200 ns and the run cut from 3.1 to 2.85 ms, the same three codes came back with
-63,666, 60,981 and 63,424 time points. The testbench now runs 2.9 ms with a 200 ns step limit.
+63,666, 60,981 and 63,424 time points. The testbench then ran 2.9 ms with a 200 ns step limit,
+and runs it now with 500 ns (failure note "CI over its 30 minutes").
 
 In the clean-clone CI run of commit 4e2235a, with the vaux tree in the DAC, the testbench ran at all
 three corners with no reversal: codes 34, 52 and 16, cutoffs 9828 to 9832, 9801 to 9807 and 9937 to
