@@ -2,15 +2,17 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-.PHONY: all netlists check tests headroom-test spectrum-test run-times-test run-times signoff sim devices aux-sweep clean
+.PHONY: all netlists check tests headroom-test spectrum-test run-times-test run-times signoff sim devices aux-sweep flow clean
 
-all: netlists trim-lint trim-synth build/trim/felbiquad_trim_cosim.vvp layout
+all: netlists trim-lint trim-synth build/trim/felbiquad_trim_cosim.vvp layout model
 
 include rtl/trim.mk
 include layout/layout.mk
 include scripts/rules.mk
 include scripts/crossings.mk
 include scripts/input_cm.mk
+include model/model.mk
+include scripts/datasheet.mk
 
 # generated netlists must equal their generators' output
 netlists:
@@ -31,7 +33,7 @@ headroom-test:
 spectrum-test:
 	$(PYTHON) -m pytest -q tests/spectrum
 
-tests: spectrum-test trim-test trim-reset trim-cosim rules-test run-times-test input-cm-test headroom-test
+tests: spectrum-test trim-test trim-reset trim-cosim rules-test run-times-test input-cm-test headroom-test model-test datasheet-test
 
 signoff: all
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
@@ -50,6 +52,10 @@ devices:
 # thd against the auxiliary pair's weight, in copies of the committed tree under build/aux_sweep
 aux-sweep:
 	bash scripts/aux_sweep.sh
+
+# the trim engine through the kit's stock OpenROAD flow, under build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build

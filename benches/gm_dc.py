@@ -17,6 +17,7 @@ CELL = """
 .include {netlist}
 .include {root}/benches/code.inc
 .param code={code}
+xdac vdd 0 vbp vbpc trim0 trim1 trim2 trim3 trim4 trim5 vtune vzero vauxd felbiquad_dac
 {cell}
 .end
 """
@@ -27,8 +28,10 @@ FIGURES = ("vcm_v", "vtune_v", "vaux_v", "vaux_over_vtune", "gm_us", "g3_on", "g
 
 def main():
     code = round(value(ngspice("search.sp", SEARCH), "trim_code"))
-    with open(f"{ROOT}/benches/gm_cell.inc") as handle:
-        cell = handle.read().replace("$ROOT", ROOT)
+    cell = ""
+    for name in ("gm_cell.inc", "gm_dc.inc"):
+        with open(f"{ROOT}/benches/{name}") as handle:
+            cell += handle.read().replace("$ROOT", ROOT)
     output = ngspice("cell.sp", CELL.format(header=HEADER, netlist=NETLIST, root=ROOT, code=code, cell=cell))
     print(f"trim_code = {code}")
     for name in FIGURES:

@@ -27,9 +27,11 @@ and that error does not cancel between the two signs (one clock is 1.4 degrees, 
 BLANK = 8 is far under the 128 counts of half a tone period. A sign that is still different from its
 last edge when its blanking ends takes a new edge at that clock.
 
-The result is accepted only if the last code c reads above the target and c + 1 reads at or below
-it, with both within half a quarter period a delay of the target. The nearer of the two is kept and a
-tie keeps c. Otherwise, or when an edge is missing for two tone periods, fail is asserted. The engine
+The result is accepted only if the last code c reads above the target and c + 1 at or below it,
+with both within half a quarter period a delay of the target. One of the two is a code measured a
+second time, and a second reading can lie a count or two from the first because the edges walk a
+quarter count each period, so either may miss the target by up to two counts (``TOLERANCE``)
+provided the sum does not rise from c to c + 1. The nearer of the two is kept and a tie keeps c. Otherwise, or when an edge is missing for two tone periods, fail is asserted. The engine
 never forms c + 1 in six bits, so code 63 fails instead of wrapping to 0. An inverted or swapped
 comparator reads near half a period and fails.
 

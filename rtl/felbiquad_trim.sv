@@ -34,6 +34,7 @@ module felbiquad_trim #(
 
     localparam logic [SCALED_W-1:0] TARGET     = SCALED_W'(TARGET_X16);
     localparam logic [SCALED_W-1:0] WINDOW     = SCALED_W'(WINDOW_X16);
+    localparam logic [SCALED_W-1:0] TOLERANCE  = SCALED_W'(32);
     localparam logic [GAP_W-1:0]    GAP_LIMIT  = GAP_W'(EDGE_LIMIT);
     localparam logic [SETTLE_W-1:0] SETTLE_END = SETTLE_W'(SETTLE);
     localparam logic [WINDOW_W-1:0] WINDOWS    = WINDOW_W'(MEASURE);
@@ -140,17 +141,19 @@ module felbiquad_trim #(
     assign kept_plus = {1'b0, kept_code} + 7'd1;
 
     // final pair, count(base) and count(base + 1)
+    // A code measured again can read a count or two away from its first sum, because the tone's
+    // edges walk a quarter count each period, so either side may miss the target by TOLERANCE.
     logic [SCALED_W-1:0] low_x16, high_x16, low_distance, high_distance;
     logic [6:0]          base_plus;
-    logic                pair_ok;
+    logic                low_ok, high_ok, pair_ok;
     assign low_x16       = {count_low, 4'b0000};
     assign high_x16      = {count_high, 4'b0000};
-    assign low_distance  = low_x16 - TARGET;
-    assign high_distance = TARGET - high_x16;
+    assign low_distance  = (low_x16 > TARGET) ? low_x16 - TARGET : TARGET - low_x16;
+    assign high_distance = (high_x16 > TARGET) ? high_x16 - TARGET : TARGET - high_x16;
     assign base_plus     = {1'b0, base} + 7'd1;
-    assign pair_ok       = (low_x16 > TARGET) && (low_distance <= WINDOW)
-                           && (high_x16 <= TARGET) && (high_distance <= WINDOW)
-                           && !base_plus[6];
+    assign low_ok        = (low_x16 + TOLERANCE > TARGET) && (low_distance <= WINDOW);
+    assign high_ok       = (high_x16 < TARGET + TOLERANCE) && (high_distance <= WINDOW);
+    assign pair_ok       = low_ok && high_ok && (low_x16 >= high_x16) && !base_plus[6];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
