@@ -8,8 +8,6 @@ let vaux_over_vtune = v(vauxd) - v(vtune)
 print vcm_v vtune_v vaux_v vaux_over_vtune
 let cut = v(vdd) - v(vauxd)
 set cut = "$&cut"
-let vlogic = v(vddl)
-set vlogic = "$&vlogic"
 
 * auxiliary on and cut off at the trimmed code, then the trim range's ends with it on
 foreach case 1 2 3 4
@@ -18,14 +16,12 @@ foreach case 1 2 3 4
   end
   if $case = 3
     alter vauxcut dc = 0
-    foreach pin 0 1 2 3 4 5
-      alter vt$pin dc = 0
-    end
+    alter vtap dc = $tune0
+    alter vatap dc = $aux0
   end
   if $case = 4
-    foreach pin 0 1 2 3 4 5
-      alter vt$pin dc = $vlogic
-    end
+    alter vtap dc = $tune63
+    alter vatap dc = $aux63
   end
 .include $ROOT/benches/gm_fit.inc
 end

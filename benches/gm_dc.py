@@ -3,7 +3,7 @@
 
 import sys
 
-from ngrun import FILTER, HEADER, NETLIST, ROOT, ngspice, value
+from ngrun import FILTER, HEADER, NETLIST, ROOT, dac_outputs, ngspice, value
 
 # the search needs the whole filter, and the cell's dc sweeps converge only without it
 SEARCH = FILTER + f"""
@@ -12,12 +12,21 @@ SEARCH = FILTER + f"""
 .end
 """
 
+# the cell on ideal sources at the dac's outputs, since the dac's trees slow every solution
 CELL = """
 .include {header}
 .include {netlist}
 .include {root}/benches/code.inc
 .param code={code}
-xdac vdd 0 vbp vbpc trim0 trim1 trim2 trim3 trim4 trim5 vtune vzero vauxd felbiquad_dac
+vtap vtune 0 {tune}
+vatap vauxd 0 {aux}
+vztap vzero 0 {zero}
+.control
+set tune0 = {tune0}
+set aux0 = {aux0}
+set tune63 = {tune63}
+set aux63 = {aux63}
+.endc
 {cell}
 .end
 """
@@ -32,7 +41,11 @@ def main():
     for name in ("gm_cell.inc", "gm_dc.inc"):
         with open(f"{ROOT}/benches/{name}") as handle:
             cell += handle.read().replace("$ROOT", ROOT)
-    output = ngspice("cell.sp", CELL.format(header=HEADER, netlist=NETLIST, root=ROOT, code=code, cell=cell))
+    trees, _ = dac_outputs("dac.sp", (code, 0, 63))
+    tune, aux, zero = trees[code]
+    output = ngspice("cell.sp", CELL.format(header=HEADER, netlist=NETLIST, root=ROOT, code=code, cell=cell, tune=tune,
+                                            aux=aux, zero=zero, tune0=trees[0][0], aux0=trees[0][1],
+                                            tune63=trees[63][0], aux63=trees[63][1]))
     print(f"trim_code = {code}")
     for name in FIGURES:
         print(f"{name} = {value(output, name):.6g}")

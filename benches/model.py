@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 import spectrum
-from ngrun import FILTER, HEADER, NETLIST, ROOT, WORK, ngspice, value
+from ngrun import FILTER, HEADER, NETLIST, ROOT, WORK, dac_outputs, ngspice, value
 
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from gen_dac import CODES, node, vaux_position, vtune_position  # noqa: E402
@@ -101,7 +101,14 @@ def dac_taps(code):
                   f"echo tap {number} $&tune $&aux"]
     lines += ["let zero = v(vzero)", "print zero"]
     output = block("dac.sp", code, DAC.format(root=ROOT, lines="\n".join(lines)).replace("$ROOT", ROOT))
-    return table(output, "tap", CODES), value(output, "zero")
+    taps = table(output, "tap", CODES)
+
+    # the taps are read by the generator's node names, so the trees must select exactly those
+    trees, _ = dac_outputs("tree.sp", (code,))
+    for tap, tree, name in zip(taps[code], trees[code], ("vtune", "vaux")):
+        if abs(tap - tree) > 1e-3:
+            raise SystemExit(f"the dac's {name} tree gives {tree:.4f} V at code {code}, its tap {tap:.4f} V")
+    return taps, value(output, "zero")
 
 
 def code_sweep():

@@ -41,3 +41,39 @@ def value(output, name):
     if not found:
         raise SystemExit(f"no {name} in the simulation's output")
     return float(found[-1])
+
+
+# the dac alone on the chip's bias, its tree outputs read at each code
+DAC = """
+.include {header}
+.include {netlist}
+.include {root}/benches/code.inc
+.param code={code}
+.include {root}/benches/cell_fixture.inc
+xdac vdd 0 vbp vbpc trim0 trim1 trim2 trim3 trim4 trim5 vtune vzero vauxd felbiquad_dac
+.control
+op
+let vlogic = v(vddl)
+set vlogic = "$&vlogic"
+{lines}
+.endc
+.end
+"""
+
+
+def dac_outputs(name, codes, extra=""):
+    """vtune, vaux and vzero at each code from the dac's own trees, and the deck's output."""
+    lines = []
+    for code in codes:
+        for pin in range(6):
+            lines.append(f"alter vt{pin} dc = {'$vlogic' if code >> pin & 1 else 0}")
+        lines += ["op", "let tune = v(vtune)", "let aux = v(vauxd)", "let zero = v(vzero)",
+                  f"echo tree {code} $&tune $&aux $&zero"]
+    output = ngspice(name, DAC.format(header=HEADER, netlist=NETLIST, root=ROOT, code=codes[0],
+                                      lines="\n".join(lines) + "\n" + extra))
+    found = {}
+    for code, tune, aux, zero in re.findall(r"^tree\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)", output, re.M):
+        found[int(code)] = (float(tune), float(aux), float(zero))
+    if sorted(found) != sorted(set(codes)):
+        raise SystemExit(f"{name}: tree outputs for {len(found)} codes where {len(set(codes))} were due")
+    return found, output

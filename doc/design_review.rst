@@ -153,7 +153,8 @@ that covers each row and whether it is schematic or model. Every run named here 
      - The testbench copies the cell's trim devices and the bias block's vbnc stack.
      - ``gm_dc`` at tt: common-mode current 0.03 nA a output, vbnc 1.667 V as in ``bias_dc``.
 
-Rows D1 to D12 are the findings of the review of the first cut and of the revised plan. Their
+Rows D1 to D12 are the findings of the review of the first cut and of the revised plan, and D13
+and D14 are faults found while the model and the engine's testbench around it were built. Their
 results come from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit c5fa506, except
 D4 and D8, which give the run of commit 4e2235a, and D7, which gives the run of commit a88a3ff, with
 felbiquad_gm and felbiquad_cmfb extracted from their layouts (parasitic capacitance) in every
@@ -241,8 +242,12 @@ otherwise.
    * - D10
      - A model of g1 and g3 alone cannot show the filter's distortion.
      - high
-     - The model is the next issue's.
-     - Open, in ``signoff/pending``.
+     - The model (``doc/model.rst``) has a common-mode state at each node with the CMFB's
+       conductance, the cells' even-order current, the node's own even-order current against its
+       swing with its rest offset, and each cell's g1 following its input common mode, all from
+       block decks at the same corner (D14).
+     - Testbench ``model``: THD within 0.24 dB of the transistors' at 1.0 Vpp (project row
+       ``model_thd``) and cutoff within 0.066% (row ``model_cutoff``) at every corner.
    * - D11
      - No run-time count stood behind the 30-minute promise.
      - medium
@@ -258,3 +263,20 @@ otherwise.
        degrees that a single 1 MHz pole gives, because the signal passes two mirrors. C2 corrects
        it (D8).
      - ``gm_block`` in ``make crossings`` (``doc/crossings.rst``).
+   * - D13
+     - A code measured a second time for the final pair can read a count or two from its first sum,
+       so a part whose code lies within that of the target fails its trim at random: three of five
+       seeds on the stand-in set ``tests/cases/model_marginal.txt``.
+     - high
+     - Each side of the final pair may miss the target by two counts if the sum does not rise from
+       c to c + 1 (failure note "Final pair read on the wrong side of the target").
+     - Testbench ``logic`` on tt, ss_cold, ff_hot and the marginal set: 60 cases, ``failures = 0``. The engine of the
+       commit before fails one case of the marginal set.
+   * - D14
+     - A common-mode fit with the node held at vcm gives about 0.2 mV of 2 kHz ripple where the
+       filter has 2.6 mV, because the CMFB's sense pairs lose gain at the peaks of the swing.
+     - high
+     - The node's common mode is left free in the block deck, its rise fitted as a2 vo^2 + a4 vo^4,
+       and its rest offset of 8.8 mV (tt) handed to the model (failure note "Model common mode from a
+       held node").
+     - As D10.

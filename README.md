@@ -69,9 +69,19 @@ wall time on 8 cores (`doc/run_times.rst`).
 | slicer current on / off (`slicer`, schematic) | 2 uA / 10 nA | 1.69 uA / 0.42 nA worst | | |
 | slicer input capacitance and its change (`slicer`, schematic) | 50 fF | 44.9 fF, 19.1 fF | | |
 | unknown trim engine outputs after reset (`reset`, Icarus) | 0 | 0 | | |
+| real-number model cutoff against the transistors at the same code (`model`) | at most 2% | 0.045% | 0.066% | 0.048% |
+| model THD at 1.0 Vpp against the transistors' (`model`, project row) | within 3 dB | 0.10 dB | 0.04 dB | 0.24 dB |
+| model cutoff at code 0 / code 63, corner's own temperature and supply (`model`, project rows) | at most 9.5 kHz / at least 10.5 kHz | 7355 / 12220 Hz | 6522 / 11101 Hz | 8204 / 13221 Hz |
+| trim engine's testbench around the model, failed cases (`logic`) | 0 | 0 of 60 | | |
+| trim engine setup / hold slack, slow and fast Liberty, 5% derate (`flow`) | at least 0 ns | 19.712 / 0.111 ns | | |
+| trim engine route violations (`flow`) | 0 | 0 | | |
 
 Both drawn cells pass DRC and LVS in `signoff/felbiquad_gm.toml` and `signoff/felbiquad_cmfb.toml`,
-whose planted crossed finger is caught by LVS. The planted vaux fault (`tests/faults/vaux_wrong_tap.patch`) fails row `gm_cubic` in the same run. `make rules` measures LU.b and the wide-metal
+whose planted crossed finger is caught by LVS. In the same run the planted faults of the filter are
+caught: `tests/faults/vaux_wrong_tap.patch` fails row `gm_cubic`, `tests/faults/c2_floating_size.patch`
+(C2's floating halves drawn at C1's size, which the model reads through its block simulations) fails
+row `tuning_range_high`, and `tests/faults/trim_bit_sense.patch` (the search keeps each bit on the
+wrong side of the target) fails row `logic_bench`. `make rules` measures LU.b and the wide-metal
 spacings on both cells (`doc/rules.rst`). The crossings are in `doc/crossings.rst` and the input
 common-mode sweep in `doc/input_cm.rst`.
 
@@ -79,14 +89,19 @@ Driven within -10 mV to 30 mV of the common mode of pin vcm, the filter keeps it
 gain within +-0.5 dB and its THD at 1.0 Vpp below -40 dBc (tt). The sweep on the schematic gives
 -15 to 35 mV, and the stated range leaves 5 mV at each end.
 
-The model, the logic's testbench around it, the logic's flow, the remaining planted faults and the
-datasheet are not built yet, so their rows stand in `signoff/pending`.
+The real-number model (`doc/model.rst`) takes every parameter from block simulations of the
+transistors at the same corner and carries THD against amplitude, the cutoff at every code and the
+trim with noise (`make model-thd-sweep model-codes model-trim`, recorded in `doc/model_results.rst`).
+The trim engine passes its testbench around the model, the Icarus reset test and the kit's stock
+OpenROAD flow (`flow/run.py`, `doc/flow.rst`). The datasheet is `doc/datasheet.rst`.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice
-45, Icarus Verilog, Verilator and Yosys, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose
-last line is `SIGNOFF PASS` is signed off.
+45, Icarus Verilog, Verilator (the model and the engine's testbench), Yosys, OpenROAD with the stock
+OpenROAD flow in `/opt/orfs/flow` (platform ihp-sg13g2), and the IHP SG13G2 PDK under `$PDK_ROOT`.
+`make datasheet` also needs Python's matplotlib. Only a run whose last line is `SIGNOFF PASS` is
+signed off.
 
 ```
 make sim      # the whole filter at typical: thd at 1.0 Vpp and the passband from power-up
@@ -94,11 +109,20 @@ make check    # everything CI runs: builds, tests and signoff run on each config
 ```
 
 `make devices` prints the device facts at the three corners, and `make trim-pilot` times a two-code
-trim under d_cosim on an ideal stand-in. `.ci/run` installs what it needs and calls `make check`.
+trim under d_cosim on an ideal stand-in. `make flow` runs the trim engine through the OpenROAD flow.
+`make model-params` renews the model's parameter files in `tests/cases` from testbench `model` at the
+three corners, and `make model-thd-sweep model-codes model-trim model-record` renews
+`doc/model_results.rst`. `make curves` runs the response and noise testbenches of
+`scripts/curves.toml` on the extracted core at the three corners, and `make datasheet` writes the
+tables and plots of `doc/datasheet.rst` from the signoff run folder in `DATASHEET_RUN`, named by
+`DATASHEET_LABEL`. `.ci/run` installs what it needs and calls `make check`.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet: pins, operating conditions, results, power, input common-mode range, trim procedure, curves and area.
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
+- `doc/model.rst`, `doc/model_results.rst`: the real-number model, its parameters, the engine's testbench around it and the model's sweeps.
+- `doc/flow.rst`: the trim engine through the OpenROAD flow.
 - `doc/crossings.rst`, `doc/input_cm.rst`, `doc/rules.rst`, `doc/run_times.rst`: crossing corners, input common mode, layout rules and run times.
 - `doc/headroom.rst`: device facts and the headroom budget at 3.0 V, ss, 0 C.
 - `doc/trim.rst`: the trim engine, its procedure and its run times.
