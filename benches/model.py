@@ -12,7 +12,7 @@ from ngrun import FILTER, HEADER, NETLIST, ROOT, WORK, dac_outputs, ngspice, val
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from gen_dac import CODES, node, vaux_position, vtune_position  # noqa: E402
 
-# the whole macro: trimmed code, cutoff, node capacitance and the thd record
+# the whole macro: trimmed code, cutoff, node capacitance and, against the model, the thd record
 FILTER_DECK = FILTER + f"""
 iq1p 0 xdut.xcore.n1p dc 0 ac 0
 iq1n 0 xdut.xcore.n1n dc 0 ac 0
@@ -21,7 +21,7 @@ iq2n 0 outn dc 0 ac 0
 .include {ROOT}/benches/code.inc
 .include {ROOT}/benches/trim_search.inc
 .include {ROOT}/benches/model_filter.inc
-.include {ROOT}/benches/thd_record.inc
+{{record}}
 .end
 """
 
@@ -133,11 +133,14 @@ def run_model(params, *options):
     return result.stdout
 
 
-def main():
-    whole = ngspice("filter.sp", FILTER_DECK)
+def main(argv):
+    """The model against the transistors, or with `tuning` the model's cutoff at the end codes alone."""
+    if argv not in ([], ["tuning"]):
+        raise SystemExit("usage: model.py [tuning]")
+    tuning = argv == ["tuning"]
+    record = "" if tuning else f".include {ROOT}/benches/thd_record.inc"
+    whole = ngspice("filter.sp", FILTER_DECK.replace("{record}", record))
     code = round(value(whole, "trim_code"))
-    time, columns = spectrum.load(os.path.join(WORK, "record.txt"))
-    thd_transistor = spectrum.thd_dbc(time, columns["outd"], 1000.0, periods=1)
 
     taps, zero = dac_taps(code)
     fixed = TAPS.format(code=code, tune=pairs(taps[number][0] for number in range(CODES)),
@@ -160,7 +163,9 @@ def main():
     for number, (g1, vtune) in table(cell, "gain", CODES).items():
         params[f"g1_{number}"] = g1
         params[f"vtune_{number}"] = vtune
-    params["thd_transistor_dbc"] = thd_transistor
+    if not tuning:
+        time, columns = spectrum.load(os.path.join(WORK, "record.txt"))
+        params["thd_transistor_dbc"] = spectrum.thd_dbc(time, columns["outd"], 1000.0, periods=1)
 
     path = os.path.join(WORK, "params.txt")
     with open(path, "w") as handle:
@@ -169,20 +174,23 @@ def main():
         for name, number in params.items():
             handle.write(f"{name} {number:.6g}\n")
 
+    print(f"trim_code = {code}")
+    if tuning:
+        for end in (0, CODES - 1):
+            print(f"cutoff_code{end}_hz = {value(run_model(path, '+mode=cutoff', f'+code={end}'), 'cutoff_hz'):.1f}")
+        return
+
     cutoff_transistor = value(whole, "cutoff_hz")
     cutoff_model = value(run_model(path, "+mode=cutoff", f"+code={code}"), "cutoff_hz")
+    thd_transistor = params["thd_transistor_dbc"]
     thd_model = value(run_model(path, "+mode=thd", "+amp=1.0"), "thd_dbc")
-    ends = [value(run_model(path, "+mode=cutoff", f"+code={end}"), "cutoff_hz") for end in (0, CODES - 1)]
-    print(f"trim_code = {code}")
     print(f"cutoff_transistor_hz = {cutoff_transistor:.2f}")
     print(f"cutoff_model_hz = {cutoff_model:.2f}")
     print(f"cutoff_error_pct = {100 * abs(cutoff_model - cutoff_transistor) / cutoff_transistor:.3f}")
     print(f"thd_transistor_dbc = {thd_transistor:.2f}")
     print(f"thd_model_dbc = {thd_model:.2f}")
     print(f"thd_error_db = {abs(thd_model - thd_transistor):.2f}")
-    print(f"cutoff_code0_hz = {ends[0]:.1f}")
-    print(f"cutoff_code63_hz = {ends[1]:.1f}")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

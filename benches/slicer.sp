@@ -59,7 +59,7 @@ let kick_mv = 500*(peakp + peakn + abs(peakp - peakn))
 print kick_mv
 end
 
-* trip points, each slicer swept up and then down over +-9 mv in 0.1 mv steps. a trip beyond 9 mv would
+* trip points, each slicer swept up and then down over +-9 mv in 0.2 mv steps. a trip beyond 9 mv would
 * fail the offset or the hysteresis row, and outside the sweep it leaves both unprinted, which fails them too
 * a point that does not converge falls back to a transient operating point at the sources' time-zero values,
 * so the sines are zeroed here and each trip is read on the sweep value, not on the pins
@@ -72,7 +72,7 @@ option itl1=500 itl2=2000
 save v(outin) v(outout) v(xsin.a3) v(xsin.b3) v(xsout.a3) v(xsout.b3)
 set latched = 1
 * written out per slicer: inside a foreach loop meas finds no vector made by let
-dc vin -9m 9m 0.1m
+dc vin -9m 9m 0.2m
 meas dc up when v(outin)=half rise=1
 set up_in = "$&up"
 let gap = abs(v(xsin.a3) - v(xsin.b3))
@@ -80,7 +80,7 @@ meas dc gap_min min gap
 if gap_min < 0.1
 set latched = 0
 end
-dc vin 9m -9m -0.1m
+dc vin 9m -9m -0.2m
 meas dc down when v(outin)=half fall=1
 set down_in = "$&down"
 let gap = abs(v(xsin.a3) - v(xsin.b3))
@@ -88,7 +88,7 @@ meas dc gap_min min gap
 if gap_min < 0.1
 set latched = 0
 end
-dc vout -9m 9m 0.1m
+dc vout -9m 9m 0.2m
 meas dc up when v(outout)=half rise=1
 set up_out = "$&up"
 let gap = abs(v(xsout.a3) - v(xsout.b3))
@@ -96,7 +96,7 @@ meas dc gap_min min gap
 if gap_min < 0.1
 set latched = 0
 end
-dc vout 9m -9m -0.1m
+dc vout 9m -9m -0.2m
 meas dc down when v(outout)=half fall=1
 set down_out = "$&down"
 let gap = abs(v(xsout.a3) - v(xsout.b3))

@@ -119,14 +119,17 @@ binary ``build/model/model_top`` (built by ``make model``). It prints the cutoff
      - ``model.thd_error_db``
      - at most 3 dB
    * - ``tuning_range_low`` (project)
-     - ``model.cutoff_code0_hz``
+     - ``tuning.cutoff_code0_hz``
      - at most 9500 Hz
    * - ``tuning_range_high`` (project)
-     - ``model.cutoff_code63_hz``
+     - ``tuning.cutoff_code63_hz``
      - at least 10500 Hz
 
-The planted fault ``tests/faults/c2_floating_size.patch`` draws C2's floating halves at C1's size.
-The model reads it through ``c2_diff`` and row ``tuning_range_high`` fails.
+Testbench ``tuning`` runs the same script with the argument ``tuning``: the same block decks without
+the thd record, then the model's cutoff at codes 0 and 63 at the corner's own temperature and
+supply. It is kept apart so that a fault on the tuning range needs no thd record. The planted fault
+``tests/faults/c2_floating_size.patch`` draws C2's floating halves at C1's size. The model reads it
+through ``c2_diff`` and row ``tuning_range_high`` fails.
 
 Make targets
 ------------

@@ -71,7 +71,7 @@ wall time on 8 cores (`doc/run_times.rst`).
 | unknown trim engine outputs after reset (`reset`, Icarus) | 0 | 0 | | |
 | real-number model cutoff against the transistors at the same code (`model`) | at most 2% | 0.045% | 0.066% | 0.048% |
 | model THD at 1.0 Vpp against the transistors' (`model`, project row) | within 3 dB | 0.10 dB | 0.04 dB | 0.24 dB |
-| model cutoff at code 0 / code 63, corner's own temperature and supply (`model`, project rows) | at most 9.5 kHz / at least 10.5 kHz | 7355 / 12220 Hz | 6522 / 11101 Hz | 8204 / 13221 Hz |
+| model cutoff at code 0 / code 63, corner's own temperature and supply (`tuning`, project rows) | at most 9.5 kHz / at least 10.5 kHz | 7355 / 12220 Hz | 6522 / 11101 Hz | 8204 / 13221 Hz |
 | trim engine's testbench around the model, failed cases (`logic`) | 0 | 0 of 60 | | |
 | trim engine setup / hold slack, slow and fast Liberty, 5% derate (`flow`) | at least 0 ns | 19.712 / 0.111 ns | | |
 | trim engine route violations (`flow`) | 0 | 0 | | |
