@@ -114,8 +114,8 @@ Results
 -------
 
 Every figure in the table comes from the ``signoff run`` inside ``.ci/run`` on a clean clone of
-commit a88a3ff, the clean-clone CI run of a88a3ff, whose ``values.csv``, ``table.md`` and
-``report.json`` are kept in ``build/datasheet/ci_a88a3ff/``. The filter testbenches search their
+commit ed75126 (the clean-clone CI run of ed75126), whose ``values.csv`` and ``table.md``
+``scripts/datasheet.py`` reads. The filter testbenches search their
 code at 27 C and 3.3 V with the corner's process and passives, then hold it at the corner's
 temperature and supply. The worst figure is the one with the least margin to its limit, and the
 next column gives its corner, mismatch sample and conditions. The source column says how the circuit was simulated.
@@ -154,16 +154,13 @@ Power
      - basis
    * - in use, trim_en low, 1.0 Vpp at 1 kHz
      - 107.9 uW
-     - row ``power`` of the clean-clone CI run of a88a3ff, extracted core
-   * - trim, trim_en high
-     - about 119 uW
-     - estimate: the power row plus both slicers at their on current (``slicer_on_current``, 1.667 uA
-       at tt) taken from 3.3 V
+     - row ``power`` of the clean-clone CI run of ed75126, extracted core
+   * - trim, trim_en high, 1.0 Vpp at 10 kHz
+     - 114.8 uW
+     - ``trim_supply_uw``, which the ``power`` testbench prints beside its row, in the same run, over
+       0.1 to 0.3 ms with both slicers on
 
-The power row counts vdd, vddl and the 1 uA bench current at the voltage of pin ibias. The ``power``
-testbench also prints the supply power in trim mode, but the run's records hold only the figures of
-rows, so the trim figure above is an estimate and errs high, because part of each slicer's current is
-drawn from vddl.
+Both figures count vdd, vddl and the 1 uA bench current at the voltage of pin ibias.
 
 Input common-mode range
 -----------------------
@@ -171,7 +168,7 @@ Input common-mode range
 The input must be driven within -10 mV to 30 mV of the common mode of pin vcm. Each transconductor's
 gm follows its own input common mode, so an offset changes the passband gain, and this range keeps
 the 1 kHz gain within +-0.5 dB and THD at 1.0 Vpp under -40 dBc. Row ``function_gain_input_cm`` holds
-the two ends in the clean-clone CI run of a88a3ff on the extracted core. The sweep behind the range
+the two ends in the clean-clone CI run of ed75126 on the extracted core. The sweep behind the range
 was run at tt on the schematic by ``make input-cm`` on commit cdca054 and gave -15 mV to 35 mV, so
 the stated range leaves 5 mV at each end for the extracted core and for mismatch (see Input
 common-mode range, Results).
@@ -213,7 +210,7 @@ Curves
 .. figure:: plot_trim_cutoff.png
 
    Cutoff at 27 C and 3.3 V after trim, from rows ``trim_cutoff``, ``trim_cutoff_mismatch`` and
-   ``trim_cutoff_mismatch_corners`` of the clean-clone CI run of a88a3ff, extracted core. Filled
+   ``trim_cutoff_mismatch_corners`` of the clean-clone CI run of ed75126, extracted core. Filled
    points are the production trim through the slicers with the engine under co-simulation (MEASURE =
    2), open points the code nearest -90 degrees by ``.ac`` over fixed-seed mismatch samples. Each
    point appears twice, with the ADC sampler tracking and holding. The dashed lines are the

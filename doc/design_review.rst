@@ -156,7 +156,8 @@ that covers each row and whether it is schematic or model. Every run named here 
 Rows D1 to D12 are the findings of the review of the first cut and of the revised plan, and D13
 and D14 are faults found while the model and the engine's testbench around it were built. Their
 results come from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit c5fa506, except
-D4 and D8, which give the run of commit 4e2235a, and D7, which gives the run of commit a88a3ff, with
+D4 and D8, which give the run of commit 4e2235a, and D7, D10, D13 and D14, which give the run of
+commit ed75126, with
 felbiquad_gm and felbiquad_cmfb extracted from their layouts (parasitic capacitance) in every
 instance and the bias block, the DAC and the slicers from the schematic, unless the row says
 otherwise.
@@ -224,9 +225,13 @@ otherwise.
      - medium
      - Every deck cut to what its figure needs, each cut checked to give the same figure: thd and
        the passband on one period, power on one period, startup at codes 0 and 63, the slicer's trip
-       sweeps over +-12 mV and the trim's step limit at 500 ns. Run times in ``doc/run_times.rst``.
-     - Run of a88a3ff: the whole ``.ci/run`` took 27.2 min of wall time on 8 cores, 173.8 run-minutes in 24.0
-       minutes of ``signoff run`` and the trim 16.4 to 16.9 min a corner (failure note "CI over its 30 minutes").
+       sweeps over +-9 mV in 0.2 mV steps and the trim's step limit at 500 ns. gm_dc and the model's
+       block decks on ideal sources at the DAC's outputs, the tuning range apart from the thd
+       record, the long project rows queued first. Run times in ``doc/run_times.rst``.
+     - Unmet, in ``signoff/pending``: the run of ed75126 took 31.6 min of wall time on 8 cores,
+       205.3 run-minutes in 26.6 minutes of ``signoff run`` and 210 s of planted faults, after the
+       model, the engine's testbench and the flow came in (failure note "CI over its 30 minutes").
+       The run of a88a3ff, before them, took 27.2 min.
    * - D8
      - The cutoff budget used wrong conversions and did not close.
      - high
@@ -246,8 +251,9 @@ otherwise.
        conductance, the cells' even-order current, the node's own even-order current against its
        swing with its rest offset, and each cell's g1 following its input common mode, all from
        block decks at the same corner (D14).
-     - Testbench ``model``: THD within 0.24 dB of the transistors' at 1.0 Vpp (project row
-       ``model_thd``) and cutoff within 0.066% (row ``model_cutoff``) at every corner.
+     - Testbench ``model`` in the run of ed75126: THD within 0.24 dB of the transistors' at 1.0 Vpp
+       (project row ``model_thd``) and cutoff within 0.066% (row ``model_cutoff``) at every corner,
+       extracted core.
    * - D11
      - No run-time count stood behind the 30-minute promise.
      - medium
@@ -270,8 +276,8 @@ otherwise.
      - high
      - Each side of the final pair may miss the target by two counts if the sum does not rise from
        c to c + 1 (failure note "Final pair read on the wrong side of the target").
-     - Testbench ``logic`` on tt, ss_cold, ff_hot and the marginal set: 60 cases, ``failures = 0``. The engine of the
-       commit before fails one case of the marginal set.
+     - Testbench ``logic`` in the run of ed75126 on tt, ss_cold, ff_hot and the marginal set: 60
+       cases, ``failures = 0``. The engine of the commit before fails one case of the marginal set.
    * - D14
      - A common-mode fit with the node held at vcm gives about 0.2 mV of 2 kHz ripple where the
        filter has 2.6 mV, because the CMFB's sense pairs lose gain at the peaks of the swing.

@@ -93,8 +93,9 @@ again with the built tree.
 Results
 -------
 
-The figures come from ``signoff sim`` of the ``flow`` bench, whose command is
-``python3 flow/run.py`` (also ``make flow``). The run took 2.1 minutes of wall time on one thread.
+The figures come from testbench ``flow`` (``python3 flow/run.py``, also ``make flow``) in the
+``signoff run`` inside ``.ci/run`` on a clean clone of commit ed75126. The run took 3.1 minutes of
+wall time on one thread beside the other runs.
 
 .. list-table::
    :header-rows: 1
@@ -102,30 +103,28 @@ The figures come from ``signoff sim`` of the ``flow`` bench, whose command is
    * - figure
      - row
      - limit
+     - slow
+     - fast
      - result
-     - where
    * - ``setup_slack_ns``
      - logic_setup_slack
      - at least 0 ns
-     - 19.715 ns
-     - slow, the max-delay bound of out_sign; 308.4 ns in the clk path group
+     - 19.71 ns
+     - 19.88 ns
+     - 19.71 ns
    * - ``hold_slack_ns``
      - logic_hold_slack
      - at least 0 ns
-     - 0.107 ns
-     - fast, removal of rst_n at a register; 0.11 ns in the clk path group
+     - 0.34 ns
+     - 0.11 ns
+     - 0.11 ns
    * - ``route_violations``
      - logic_route
      - at most 0
+     -
+     -
      - 0
-     - the detailed router cleared all violations in its fourth iteration
 
-.. list-table:: layout
-   :header-rows: 1
-
-   * - item
-     - value
-   * - die
-     - 198.7 um by 198.7 um, core utilisation 47% after synthesis
-   * - cells
-     - 832 after routing (105 flip-flops, 27 clock buffers), fill cells aside
+The worst setup figure is the 20 ns max-delay bound on the slicer inputs, and the clk path group
+keeps 309 ns. Synthesis gives 914 cells on 225 timed endpoints. The router's DRC report lists no
+violation.

@@ -216,7 +216,7 @@ def bench_sources(config):
 
 def source_of(row, sources):
     bench = row.get("figure", "").partition(".")[0]
-    if bench in ("model", "logic"):
+    if bench in ("model", "tuning", "logic"):
         return "model"
     return sources.get(bench, "not built")
 

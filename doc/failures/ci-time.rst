@@ -55,6 +55,43 @@ run-minutes in 24.0 minutes of ``signoff run``, the trim 16.4 to 16.9 minutes a 
 the planted fault. Every figure in the README's results table reads the same from it as from the
 run of 4e2235a.
 
+The real-number model, the engine's testbench around it, the OpenROAD flow and two more planted
+faults took the clean-clone run of 819cf23 to 35.3 minutes: 197.1 run-minutes in 27.2 minutes of
+``signoff run`` and 394 s for the three planted faults of the filter, which run one after another.
+Its last runs were the two input common-mode passbands, queued after every other row and started at
+1378 s, and each fault ran its testbench at every corner: ``gm_dc`` in 1.9 minutes and ``model``,
+with its thd record, in 3.9.
+
+Fixes, each checked by ``signoff sim`` at tt on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - check
+   * - ``gm_dc``'s cell on ideal sources at the DAC's tree outputs, read at the trimmed code and at
+       codes 0 and 63 from a DAC deck of their own
+     - 61 s at tt against 112 s, gm 3.8822 uS as before. The vaux fault still fails row
+       ``gm_cubic`` (cubic ratio 3.43 at ff_hot, 1.00 at ss_cold)
+   * - the slicer and input common-mode rows first among the project's rows
+     - their runs start before the mismatch samples of thd and trim_ac
+   * - slicer trip sweeps over +-9 mV, then in 0.2 mV steps
+     - hysteresis 3.0 mV and offset 3.9 mV at tt, against 3.1 and 3.9 mV with 0.1 mV steps. A
+       trip beyond 9 mV fails the offset or hysteresis row either way
+   * - the tuning range on a testbench of its own (``tuning``), the model's block decks without the
+       thd record
+     - 107 s at ss_cold with the planted C2 fault, which fails row ``tuning_range_high`` as before
+
+The run of 680d5eb, with all but the last two changes, took 34.7 minutes: 207.4 run-minutes in 26.3
+minutes of ``signoff run`` and 415 s of faults. The same testbenches as in 819cf23 ran about 8%
+slower there (the trim 19.8 minutes a corner against 17.8), so the machine's own speed moves the
+whole run by two or three minutes. The run of ed75126 with every change took 31.6 minutes: 205.3 run-minutes in 26.6 minutes of
+``signoff run`` and 210 s of faults, the trim 17.6 to 18.7 minutes a corner. It is still over the
+30 minutes, so the run time stands in ``signoff/pending`` with that figure. The trim co-simulation
+(about 18 minutes a corner) and the 205 run-minutes on 8 cores (25.7 minutes) leave no room for a
+further cut of the queue alone: a shorter run needs shorter filter decks, chiefly thd, slicer and
+function (84 run-minutes together).
+
 Tried and dropped:
 
 .. list-table::

@@ -40,10 +40,12 @@ auxiliary pair cancels the cubic term at every trimmed code.
 felbiquad_gm and felbiquad_cmfb are drawn (`make layout`, `doc/layout_gm.png`, `doc/layout_cmfb.png`)
 and every instance of them in the filter is simulated from its extraction with parasitic
 capacitance. The bias block, the DAC and the slicers are schematic with estimated wire loads. Every
-figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit a88a3ff, at
+figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit ed75126, at
 the code each testbench finds at 27 C and 3.3 V with the corner's process and then holds at the
-corner's temperature and supply. Every built row is met. The whole `.ci/run` took 27.2 minutes of
-wall time on 8 cores (`doc/run_times.rst`).
+corner's temperature and supply, and every row of the filter, the model and the trim engine is met
+(`SIGNOFF PASS` on all three configurations). The whole `.ci/run` took 31.6 minutes of wall time on
+8 cores against the 30 minutes the specification aims at, so the run time stands in
+`signoff/pending` (`doc/run_times.rst`, failure note "CI over its 30 minutes").
 
 | row | specification | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -62,18 +64,18 @@ wall time on 8 cores (`doc/run_times.rst`).
 | passband gain at 1 kHz from power-up (`function`) | -0.5 to 0.5 dB at tt | -0.160 dB | -0.133 dB | -0.215 dB |
 | 40 kHz attenuation against 1 kHz (`function`) | at least 20 dB | 23.7 dB | 23.1 dB | 24.7 dB |
 | passband gain, input common mode -10 and 30 mV off vcm (project row) | -0.5 to 0.5 dB | -0.324 / 0.316 dB | | |
-| cubic coefficient, auxiliary pair on against off, chip bias (`gm_dc`, project row) | at most 0.5 | 0.051 | 0.040 | 0.197 |
+| cubic coefficient, auxiliary pair on against off, chip bias (`gm_dc`, project row) | at most 0.5 | 0.046 | 0.043 | 0.198 |
 | slicer delay difference, 0.5 and 0.35 V tones (`slicer`, schematic) | at most 55 ns | 16.7 to 22.5 ns over the corners, 31.7 ns worst of five seeds at tt | | |
 | slicer offset, five seeds (`slicer`, schematic) | at most 5 mV | 3.9 mV | | |
-| slicer hysteresis (`slicer`, schematic) | 2 to 8 mV | 2.7 to 3.9 mV over the corners | | |
+| slicer hysteresis (`slicer`, schematic) | 2 to 8 mV | 2.6 to 3.8 mV over the corners | | |
 | slicer current on / off (`slicer`, schematic) | 2 uA / 10 nA | 1.69 uA / 0.42 nA worst | | |
 | slicer input capacitance and its change (`slicer`, schematic) | 50 fF | 44.9 fF, 19.1 fF | | |
 | unknown trim engine outputs after reset (`reset`, Icarus) | 0 | 0 | | |
-| real-number model cutoff against the transistors at the same code (`model`) | at most 2% | 0.045% | 0.066% | 0.048% |
+| real-number model cutoff against the transistors at the same code (`model`) | at most 2% | 0.056% | 0.066% | 0.045% |
 | model THD at 1.0 Vpp against the transistors' (`model`, project row) | within 3 dB | 0.10 dB | 0.04 dB | 0.24 dB |
 | model cutoff at code 0 / code 63, corner's own temperature and supply (`tuning`, project rows) | at most 9.5 kHz / at least 10.5 kHz | 7355 / 12220 Hz | 6522 / 11101 Hz | 8204 / 13221 Hz |
 | trim engine's testbench around the model, failed cases (`logic`) | 0 | 0 of 60 | | |
-| trim engine setup / hold slack, slow and fast Liberty, 5% derate (`flow`) | at least 0 ns | 19.712 / 0.111 ns | | |
+| trim engine setup / hold slack, slow and fast Liberty, 5% derate (`flow`) | at least 0 ns | 19.71 / 0.11 ns | | |
 | trim engine route violations (`flow`) | 0 | 0 | | |
 
 Both drawn cells pass DRC and LVS in `signoff/felbiquad_gm.toml` and `signoff/felbiquad_cmfb.toml`,
