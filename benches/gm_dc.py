@@ -3,7 +3,7 @@
 
 import sys
 
-from ngrun import FILTER, HEADER, NETLIST, ROOT, dac_outputs, ngspice, value
+from ngrun import FILTER, HEADER, NETLIST, ROOT, dac_outputs, ngspice, read, value
 
 # the search needs the whole filter, and the cell's dc sweeps converge only without it
 SEARCH = FILTER + f"""
@@ -37,10 +37,7 @@ FIGURES = ("vcm_v", "vtune_v", "vaux_v", "vaux_over_vtune", "gm_us", "g3_on", "g
 
 def main():
     code = round(value(ngspice("search.sp", SEARCH), "trim_code"))
-    cell = ""
-    for name in ("gm_cell.inc", "gm_dc.inc"):
-        with open(f"{ROOT}/benches/{name}") as handle:
-            cell += handle.read().replace("$ROOT", ROOT)
+    cell = read("gm_cell.inc", "gm_dc.inc")
     trees, _ = dac_outputs("dac.sp", (code, 0, 63))
     tune, aux, zero = trees[code]
     output = ngspice("cell.sp", CELL.format(header=HEADER, netlist=NETLIST, root=ROOT, code=code, cell=cell, tune=tune,

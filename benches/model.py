@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 import spectrum
-from ngrun import FILTER, HEADER, NETLIST, ROOT, WORK, dac_outputs, ngspice, value
+from ngrun import FILTER, HEADER, NETLIST, ROOT, WORK, dac_outputs, ngspice, read, value
 
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from gen_dac import CODES, node, vaux_position, vtune_position  # noqa: E402
@@ -34,16 +34,6 @@ BLOCK = """
 .end
 """
 
-# the dac at the trimmed code gives every code's taps at once, since its tree carries no current
-DAC = """
-.include {root}/benches/cell_fixture.inc
-xdac vdd 0 vbp vbpc trim0 trim1 trim2 trim3 trim4 trim5 vtune vzero vauxd felbiquad_dac
-.control
-op
-{lines}
-.endc
-"""
-
 # the cells on ideal taps, far quicker than with the dac's trees in every solution; a sweep of sel
 # steps through the codes, each point starting from the last
 TAPS = """
@@ -66,14 +56,6 @@ SLICER = f"""
 MODEL = os.environ.get("FELBIQUAD_MODEL", os.path.join(ROOT, "build/model/model_top"))
 
 
-def read(*names):
-    text = ""
-    for name in names:
-        with open(os.path.join(ROOT, "benches", name)) as handle:
-            text += handle.read().replace("$ROOT", ROOT)
-    return text
-
-
 def block(name, code, text):
     return ngspice(name, BLOCK.format(header=HEADER, netlist=NETLIST, root=ROOT, code=code, text=text))
 
@@ -89,7 +71,8 @@ def table(output, word, count):
 
 
 def dac_taps(code):
-    """vtune and vaux of every code, and vzero, from one operating point at the trimmed code."""
+    """vtune and vaux of every code, and vzero, from one operating point of the dac at the trimmed code,
+    since its trees carry no current."""
     def voltage(position):
         name = node(position)
         return f"v({name})" if name == "vzero" else f"v(xdac.{name})"
@@ -99,16 +82,14 @@ def dac_taps(code):
         lines += [f"let tune = {voltage(vtune_position(number))}",
                   f"let aux = {voltage(vaux_position(number))}",
                   f"echo tap {number} $&tune $&aux"]
-    lines += ["let zero = v(vzero)", "print zero"]
-    output = block("dac.sp", code, DAC.format(root=ROOT, lines="\n".join(lines)).replace("$ROOT", ROOT))
+    trees, output = dac_outputs("dac.sp", (code,), "\n".join(lines))
     taps = table(output, "tap", CODES)
 
     # the taps are read by the generator's node names, so the trees must select exactly those
-    trees, _ = dac_outputs("tree.sp", (code,))
     for tap, tree, name in zip(taps[code], trees[code], ("vtune", "vaux")):
         if abs(tap - tree) > 1e-3:
             raise SystemExit(f"the dac's {name} tree gives {tree:.4f} V at code {code}, its tap {tap:.4f} V")
-    return taps, value(output, "zero")
+    return taps, trees[code][2]
 
 
 def code_sweep():

@@ -35,6 +35,15 @@ def ngspice(name, text):
     return result.stdout
 
 
+def read(*names):
+    """Deck fragments from benches/, with $ROOT put in."""
+    text = ""
+    for name in names:
+        with open(os.path.join(ROOT, "benches", name)) as handle:
+            text += handle.read().replace("$ROOT", ROOT)
+    return text
+
+
 def value(output, name):
     """The last value printed as `name = number`."""
     found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", output, re.M)
