@@ -31,9 +31,12 @@ The result is accepted only if the last code c reads above the target and c + 1 
 with both within half a quarter period a delay of the target. One of the two is a code measured a
 second time, and a second reading can lie a count or two from the first because the edges walk a
 quarter count each period, so either may miss the target by up to two counts (``TOLERANCE``)
-provided the sum does not rise from c to c + 1. The nearer of the two is kept and a tie keeps c. Otherwise, or when an edge is missing for two tone periods, fail is asserted. The engine
-never forms c + 1 in six bits, so code 63 fails instead of wrapping to 0. An inverted or swapped
-comparator reads near half a period and fails.
+provided the sum does not rise from c to c + 1. The nearer of the two is kept and a tie keeps c.
+Otherwise, or when an edge is missing for two tone periods, fail is asserted. Both ends of the range
+take the same tolerance: code 0 is kept when it reads less than two counts below the target, and a
+search that ends with code 63 above the target pairs it with code 62 instead of forming 64 (which
+would wrap to 0), so code 63 is kept when it reads less than two counts above. Farther out, either
+end fails. An inverted or swapped comparator reads near half a period and fails.
 
 .. list-table:: ports of felbiquad_trim
    :header-rows: 1
@@ -123,6 +126,18 @@ is reported but does not fail the run.
    * - ``answer_code1``, ``answer_code32``, ``answer_code62``
      - -90 degrees at code 1.2, 32.15 and 61.8
      - done 1, 32, 62
+   * - ``end_code0_above``, ``end_code0_below``
+     - -90 degrees at code 0.2 and -0.25, code 0 reading 513 and 511
+     - done 0
+   * - ``end_code63_below``, ``end_code63_above``
+     - -90 degrees at code 62.8 and 63.25, code 63 reading 512 and 513
+     - done 63
+   * - ``end_code0_reads_511``, ``end_code0_reads_510``
+     - linear law, code 0 reading 1.5 and 2.5 counts below the target
+     - done 0, fail
+   * - ``end_code63_reads_514``, ``end_code63_reads_515``
+     - linear law, code 63 reading 1.5 and 2.5 counts above the target
+     - done 63, fail
    * - ``window_inside``, ``window_outside``
      - step law, delays of 95 and 33 counts, then 100 and 28 counts
      - done 40, fail
@@ -135,6 +150,9 @@ is reported but does not fail the run.
    * - ``bench_inverted_output``, ``bench_beyond_top_code``
      - MEASURE = 2, garbled output and cutoff out of range
      - fail
+   * - ``bench_end_code63_above``
+     - MEASURE = 2, -90 degrees at code 63.25, code 63 reading 257
+     - done 63
    * - ``glitch_<sign>_<shape><clocks>_code20``
      - chatter after every crossing, -90 degrees at code 20.25
      - done 20
@@ -162,7 +180,7 @@ after the crossing, inside BLANK.
 
 Chatter may move the code by one step at most. Each chatter case expects the clean code itself,
 because blanking leaves every stamp at the clean crossing. Chatter on both signs at once cancels a
-late stamp, so only the single-sign cases catch one. ``make trim-test`` ends with 48 passed and 1
+late stamp, so only the single-sign cases catch one. ``make trim-test`` ends with 57 passed and 1
 failed, the failure being the listed miss ``bench_phase90_code45``.
 
 Run time

@@ -242,22 +242,20 @@ module felbiquad_trim #(
                     trim      <= kept_code | (bit_mask >> 1);
                     bit_index <= bit_index - 1'b1;
                 end else begin
-                    base  <= kept_code;
                     extra <= 1'b1;
-                    if (above) begin
+
+                    // Code 63 above the target pairs with 62 as the lower code, so that its
+                    // reading meets the same TOLERANCE above the target as code 0's does below.
+                    if (above && !kept_plus[6]) begin
+                        base      <= kept_code;
                         count_low <= sum;
                         need_high <= 1'b1;
-                        if (kept_plus[6]) begin
-                            state <= IDLE;
-                            trim  <= MIDDLE;
-                            fail  <= 1'b1;
-                        end else begin
-                            trim <= kept_plus[5:0];
-                        end
+                        trim      <= kept_plus[5:0];
                     end else begin
+                        base       <= trim & ~bit_mask;
                         count_high <= sum;
                         need_high  <= 1'b0;
-                        trim       <= kept_code;
+                        trim       <= trim & ~bit_mask;
                     end
                 end
             end

@@ -127,6 +127,28 @@ module tb_logic;
         nearest = (low_lag - 90.0 <= 90.0 - high_lag) ? low : high;
     endtask
 
+    function automatic void scale_gm(input real factor);
+        for (int index = 0; index < CODES; index++)
+            bench.filter.p.g1[index] *= factor;
+    endfunction
+
+    // Scale every cell's gm until the end code lags want_deg as the engine sees it. The lag depends
+    // on the code only through gm, so the slope from the end code to its neighbour sets each step.
+    task automatic place_end(input int end_code, input real want_deg, output real lag,
+                             output real inner_lag);
+        int  inner = (end_code == 0) ? 1 : end_code - 1;
+        real slope;
+        for (int step = 0; step < 4; step++) begin
+            seen_lag_deg(end_code, lag);
+            seen_lag_deg(inner, inner_lag);
+            slope = (lag - inner_lag)
+                    / $ln(bench.filter.p.g1[end_code] / bench.filter.p.g1[inner]);
+            scale_gm($exp((want_deg - lag) / slope));
+        end
+        seen_lag_deg(end_code, lag);
+        seen_lag_deg(inner, inner_lag);
+    endtask
+
     task automatic run_case(input string name, input int seed, input real amplitude,
                             input bit expect_done, input int expect_code, output int code);
         logic [5:0] result;
@@ -159,10 +181,19 @@ module tb_logic;
         bench.clear_faults();
     endtask
 
+    // end code, its lag, whether the engine must answer it
+    localparam int  END_CASES = 6;
+    localparam int  end_codes[END_CASES] = '{0, 0, 0, 63, 63, 63};
+    localparam real end_lags[END_CASES]  = '{90.2, 89.8, 89.2, 89.8, 90.1, 90.8};
+    localparam bit  end_done[END_CASES]  = '{1'b1, 1'b1, 1'b0, 1'b1, 1'b1, 1'b0};
+    string end_names[END_CASES] = '{"end_code0_in_range", "end_code0_in_tolerance",
+                                    "end_code0_beyond", "end_code63_in_range",
+                                    "end_code63_in_tolerance", "end_code63_beyond"};
+
     task automatic run_corner(input string path, input int number);
         string corner, error, signs, shape;
         int    reference, clean, code, seed;
-        real   low_lag, high_lag;
+        real   low_lag, high_lag, end_lag, inner_lag;
 
         corner = corner_name(path);
         error  = bench.load(path);
@@ -198,6 +229,22 @@ module tb_logic;
                              bench.TRIM_AMPLITUDE, 1'b1, clean, code);
                 end
             end
+        end
+
+        // Every cell's gm scaled so that 90 degrees falls just inside the code range, just outside
+        // within the tolerance (2 counts in 512.5, 0.35 degrees), and beyond it. The cases beyond
+        // sit 2.5 counts past the tolerance, because the marginal set reads up to two counts above
+        // its lag's own count.
+        foreach (end_lags[index]) begin
+            error = bench.load(path);
+            if (error != "")
+                $fatal(1, "tb_logic: %s", error);
+            place_end(end_codes[index], end_lags[index], end_lag, inner_lag);
+            $display("corner %s: gm scaled so that code %0d lags %.3f degrees and code %0d %.3f",
+                     corner, end_codes[index], end_lag, (end_codes[index] == 0) ? 1 : 62,
+                     inner_lag);
+            run_case({corner, "_", end_names[index]}, seed, bench.TRIM_AMPLITUDE,
+                     end_done[index], end_codes[index], code);
         end
     endtask
 

@@ -364,6 +364,38 @@ module tb_trim;
         fc0 = fc0_for(61.8);
         run_case("answer_code62", 0, 1, 62);
 
+        // end codes reading either side of the target
+        fc0 = fc0_for(0.2);
+        run_case("end_code0_above", 0, 1, 0);
+        fc0 = fc0_for(-0.25);
+        run_case("end_code0_below", 0, 1, 0);
+        fc0 = fc0_for(62.8);
+        run_case("end_code63_below", 0, 1, 63);
+        fc0 = fc0_for(63.25);
+        run_case("end_code63_above", 0, 1, 63);
+
+        // end codes 1.5 and 2.5 counts beyond the target, against the tolerance of 2
+        mode          = MODE_LINEAR;
+        linear_counts = 63.875;
+        linear_slope  = 0.375;
+        linear_code   = 0;
+        run_case("end_code0_reads_511", 0, 1, 0);
+        mode          = MODE_LINEAR;
+        linear_counts = 63.75;
+        linear_slope  = 0.375;
+        linear_code   = 0;
+        run_case("end_code0_reads_510", 0, 0, 0);
+        mode          = MODE_LINEAR;
+        linear_counts = 64.25;
+        linear_slope  = 0.375;
+        linear_code   = 63;
+        run_case("end_code63_reads_514", 0, 1, 63);
+        mode          = MODE_LINEAR;
+        linear_counts = 64.375;
+        linear_slope  = 0.375;
+        linear_code   = 63;
+        run_case("end_code63_reads_515", 0, 0, 0);
+
         // straddling pair against the window of 256.25 counts
         mode      = MODE_STEP;
         step_code = 40;
@@ -388,6 +420,8 @@ module tb_trim;
         run_case("bench_inverted_output", 1, 0, 0);
         fc0 = 0.9e4 / (1.0 + 0.008 * 31.0);
         run_case("bench_beyond_top_code", 1, 0, 0);
+        fc0 = fc0_for(63.25);
+        run_case("bench_end_code63_above", 1, 1, 63);
 
         // chatter at every crossing, against the clean answers 20 and 45
         run_glitch_cases(20.25, 20);
