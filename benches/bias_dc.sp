@@ -3,7 +3,7 @@ bias and dac operating point
 vdd vdd 0 {vdd}
 ib 0 ibias 1u
 rib ibias 0 100meg
-xbias vdd 0 ibias vzero vcm vbp vbpc vbnc vbtail felbiquad_bias
+xbias vdd 0 ibias vzero vcm vbp vbpc vbnc vbtail vbtailc felbiquad_bias
 xdac vdd 0 vbp vbpc t0 t1 t2 t3 t4 t5 vtune vzero vaux felbiquad_dac
 .include $ROOT/benches/code.inc
 .control

@@ -11,7 +11,7 @@ rt2 t2 trim2 1k
 rt3 t3 trim3 1k
 rt4 t4 trim4 1k
 rt5 t5 trim5 1k
-xbias vdd 0 ibias vzero vcm vbp vbpc vbnc vbtail felbiquad_bias
+xbias vdd 0 ibias vzero vcm vbp vbpc vbnc vbtail vbtailc felbiquad_bias
 
 * auxiliary gate: a series source lifts it to vdd to cut the auxiliary pair off
 vauxcut vaux vauxd 0

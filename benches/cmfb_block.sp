@@ -5,11 +5,21 @@ cmfb_block: one felbiquad_cmfb on a model integrator node
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
 
-* tail bias, as the bias block makes it
-itail vdd vbtail 0.5u
-xntail vbtail vbtail 0 0 sg13_hv_nmos w=8u l=16u
+* bias, as the bias block makes it: vbp from two fixed-source units, the tail stack fed by one
+ivbp vbp 0 1u
+xpp pp vbp vdd vdd sg13_hv_pmos w=17.4u l=16u ng=2
+xppc vbp vbpc pp vdd sg13_hv_pmos w=8u l=1u ng=2
+ivbpc vbpc 0 1u
+xpq vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=4.5u
+ivbnc vdd vbnc 0.54u
+xnn vbnc vbnc nn 0 sg13_hv_nmos w=4u l=1u
+xnm nn nn 0 0 sg13_hv_nmos w=4u l=24u
+xpt pt vbp vdd vdd sg13_hv_pmos w=8.7u l=16u
+xptc vbtailc vbpc pt vdd sg13_hv_pmos w=4u l=1u
+xntc vbtailc vbtailc vbtail 0 sg13_hv_nmos w=8u l=1u ng=2
+xnt vbtail vbtail 0 0 sg13_hv_nmos w=8u l=16u ng=2
 
-xcmfb vdd vsscm outp outn vcm vbtail vcmfb felbiquad_cmfb
+xcmfb vdd vsscm outp outn vcm vcm vbtail vbtailc vbpc vbnc vcmfb felbiquad_cmfb
 vsupply vsscm 0 0
 
 * loop injection in series with the sink gates
@@ -22,18 +32,20 @@ xcgp outp 0 cap_cmim w=57.7u l=57.7u
 xcgn outn 0 cap_cmim w=57.7u l=57.7u
 xcfl outp outn cap_cmim w=163.3u l=163.3u
 
-* fixed trim sources of two cells, and the output resistance
-ifixp vdd outp 1u
-ifixn vdd outn 1u
+* fixed sources and sinks of two cells, each with its cascode, the first sink read through a series source
+.subckt trim out vdd vbp vbpc vbnc gates
+xfix fp vbp vdd vdd sg13_hv_pmos w=8.7u l=16u
+xfcas out vbpc fp vdd sg13_hv_pmos w=4u l=1u
+xsink kp gates 0 0 sg13_hv_nmos w=2u l=16u
+xscas sense vbnc kp 0 sg13_hv_nmos w=4u l=1u
+vsense sense out 0
+.ends
+xtp1 outp vdd vbp vbpc vbnc gates trim
+xtp2 outp vdd vbp vbpc vbnc gates trim
+xtn1 outn vdd vbp vbpc vbnc gates trim
+xtn2 outn vdd vbp vbpc vbnc gates trim
 rop outp vcm 100meg
 ron outn vcm 100meg
-
-* trim sinks of two cells, the first read through its own series source
-vsink outp sinkp 0
-xsp1 sinkp gates 0 0 sg13_hv_nmos w=2u l=16u
-xsp2 outp gates 0 0 sg13_hv_nmos w=2u l=16u
-xsn1 outn gates 0 0 sg13_hv_nmos w=2u l=16u
-xsn2 outn gates 0 0 sg13_hv_nmos w=2u l=16u
 
 * common-mode step, 50 na more into both nodes
 istepp vdd outp pulse(0 50n 20u 100n 100n 1 2)
@@ -49,7 +61,7 @@ set num_threads=1
 op
 let cm_error_mv = 1000*((v(outp)+v(outn))/2-v(vcm))
 let vcmfb_v = v(vcmfb)
-let sink_na = 1e9*i(vsink)
+let sink_na = -1e9*i(v.xtp1.vsense)
 let supply_ua = 1e6*i(vsupply)
 print cm_error_mv vcmfb_v sink_na supply_ua
 
@@ -80,8 +92,7 @@ let gcm_us = 1e6*(50n/(step_mv/1000)-1/100meg)
 print step_mv settle_us gcm_us
 
 * outputs held about 0.25 v either side of vcm, the peak of a 1.0 vpp swing
-* the sinks' output conductance takes part of idiff, hence 2.85 na rather than 2.5
-alter idiff dc=2.85n
+alter idiff dc=2.52n
 op
 let cm_error_swing_mv = 1000*((v(outp)+v(outn))/2-v(vcm))
 let diff_swing_v = v(outp)-v(outn)

@@ -1,4 +1,4 @@
-magnitude response at codes 0, 16, 32, 48 and 63 and at the trimmed code, sampler tracking
+magnitude response at codes 0, 16, 32, 48 and 63 and at the trimmed code, running sampler averaged
 .include $ROOT/design/felbiquad.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc
@@ -10,6 +10,8 @@ set wr_singlescale
 
 * the trimmed code comes last, so its file is written again when it equals one of the others.
 * a dot after $setting would be read as part of the name, so the files have no extension
+alterparam samp=0
+alterparam averaged=1
 foreach setting 0 16 32 48 63 $code
   alterparam code=$setting
   reset

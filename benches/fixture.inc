@@ -1,5 +1,5 @@
 * testbench fixture: supplies, bias current, trim pins, tester drive, the macro and its adc load
-.param code=32 samp=1 amp=1.0 fin=1k acin=1 vstart={vdd} istart=1u tramp=10u cmofs=0 ten=0
+.param code=32 samp=1 averaged=0 amp=1.0 fin=1k acin=1 vstart={vdd} istart=1u tramp=10u cmofs=0 ten=0
 
 * supplies and bench current
 vdd vdd 0 dc {vstart} pwl(0 {vstart} {tramp} {vdd})
@@ -44,6 +44,13 @@ vhld hld 0 pulse({vdd*(1-samp)} {vdd} 12.56u 20n 20n 12.34u 25u)
 vhldb hldb 0 pulse({vdd*samp} 0 12.56u 20n 20n 12.34u 25u)
 xadcp vdd outp trk trkb hld hldb vcms adc_side
 xadcn vdd outn trk trkb hld hldb vcms adc_side
+
+* the running sampler averaged for .ac, with the switch held in reset: its charge of 1 pf at 40 ks/s
+* is 25 mohm to vcm, and it tracks half of each period
+raep outp vcms {averaged ? 25meg : 1e15}
+raen outn vcms {averaged ? 25meg : 1e15}
+caep outp 0 {averaged ? 0.5p : 1e-21}
+caen outn 0 {averaged ? 0.5p : 1e-21}
 
 .subckt adc_side vdd in trk trkb hld hldb ref
 xtn in trk s 0 sg13_hv_nmos w=2u l=0.45u

@@ -5,6 +5,8 @@ cutoff drift with the 27 c, 3.3 v code held over 0 to 70 c and 3.0 to 3.6 v
 xdut vdd 0 vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 trim_en in_sign out_sign felbiquad
 .include $ROOT/benches/trim_search.inc
 .control
+alterparam samp=0
+alterparam averaged=1
 foreach supply 3.0 3.6
   foreach celsius 0 70
     alterparam vdd=$supply

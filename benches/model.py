@@ -14,8 +14,8 @@ from gen_dac import CODES, node, vaux_position, vtune_position  # noqa: E402
 
 # the whole macro: trimmed code, cutoff, node capacitance and, against the model, the thd record
 FILTER_DECK = FILTER + f"""
-iq1p 0 xdut.xcore.n1p dc 0 ac 0
-iq1n 0 xdut.xcore.n1n dc 0 ac 0
+iq1p 0 xdut.n1p dc 0 ac 0
+iq1n 0 xdut.n1n dc 0 ac 0
 iq2p 0 outp dc 0 ac 0
 iq2n 0 outn dc 0 ac 0
 .include {ROOT}/benches/code.inc

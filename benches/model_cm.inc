@@ -2,7 +2,7 @@
 .include $ROOT/benches/cell_fixture.inc
 xgma vdd 0 inp inn outp outn vtune vaux vbp vbpc vbnc drive felbiquad_gm
 xgmb vdd 0 inp inn outp outn vtune vaux vbp vbpc vbnc drive felbiquad_gm
-xcm vdd 0 outp outn vcm vbtail drive felbiquad_cmfb
+xcm vdd 0 outp outn vcm vcm vbtail vbtailc vbpc vbnc drive felbiquad_cmfb
 
 .control
 dc voc -0.02 0.02 0.04
@@ -14,7 +14,7 @@ set g_cm = "$&g_cm"
 * The node's common mode against its own differential swing, with the common mode left free as in
 * the filter. The cmfb's sense pairs lose their gain at the swing's peaks, so the output stages'
 * own balance then sets the common mode, and a held node would hide it.
-* the rest point lies above vcm by the cmfb's own offset, and the next cells' gm follows it
+* the rest point lies off vcm by what is left of the cmfb's offset, and the next cells' gm follows it
 * fit: rise = a2 vo^2 + a4 vo^4 from the rest value, as node currents g_cm a2 and g_cm a4
 alter rhold = 1e15
 op

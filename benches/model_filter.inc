@@ -12,11 +12,11 @@ alter @iq1p[acmag] = 1
 alter @iq1n[acmag] = 1
 alter @iq1n[acphase] = 180
 ac lin 1 2e6 2e6
-let c1_diff = imag(2/(v(xdut.xcore.n1p) - v(xdut.xcore.n1n)))/(2*pi*2e6)
+let c1_diff = imag(2/(v(xdut.n1p) - v(xdut.n1n)))/(2*pi*2e6)
 print c1_diff
 alter @iq1n[acphase] = 0
 ac lin 1 2e6 2e6
-let c1_cm = imag(2/(v(xdut.xcore.n1p) + v(xdut.xcore.n1n)))/(2*pi*2e6)
+let c1_cm = imag(2/(v(xdut.n1p) + v(xdut.n1n)))/(2*pi*2e6)
 print c1_cm
 
 alter @iq1p[acmag] = 0

@@ -12,7 +12,7 @@ vddlout vddlout 0 {vddl}
 ib 0 ibias 1u
 rib ibias 0 100meg
 cib ibias 0 1p
-xbias vdd 0 ibias vzero vcm vbp vbpc vbnc vbtail felbiquad_bias
+xbias vdd 0 ibias vzero vcm vbp vbpc vbnc vbtail vbtailc felbiquad_bias
 xdac vdd 0 vbp vbpc trim0 trim1 trim2 trim3 trim4 trim5 vtune vzero vaux felbiquad_dac
 rt0 0 trim0 1k
 rt1 0 trim1 1k

@@ -6,7 +6,7 @@ start-up from every node at 0 v (the operating point at zero supply), codes 0 an
 .option trtol=1
 xdut vdd 0 vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 trim_en in_sign out_sign felbiquad
 .control
-save v(outp) v(outn) v(vcm) v(xdut.xcore.n1p) v(xdut.xcore.n1n)
+save v(outp) v(outn) v(vcm) v(xdut.n1p) v(xdut.n1n)
 * the two ends of the tuning range, lowest and highest cell gm
 foreach setting 0 63
   alterparam code=$setting
@@ -15,7 +15,7 @@ foreach setting 0 63
   alterparam amp=0
   reset
   tran 1u 1m 0 10u
-  let cm1 = (v(xdut.xcore.n1p)+v(xdut.xcore.n1n))/2 - v(vcm)
+  let cm1 = (v(xdut.n1p)+v(xdut.n1n))/2 - v(vcm)
   let cm2 = (v(outp)+v(outn))/2 - v(vcm)
   meas tran error1 find cm1 at=0.99m
   meas tran error2 find cm2 at=0.99m

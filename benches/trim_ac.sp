@@ -1,4 +1,4 @@
-cutoff at the code nearest -90 degrees, sampler on and off
+cutoff at the code nearest -90 degrees, running sampler averaged
 .include $ROOT/design/felbiquad.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code.inc

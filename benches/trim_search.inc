@@ -7,7 +7,10 @@ set vcorner = "$&vcorner"
 let vlogic = v(vddl)
 set vlogic = "$&vlogic"
 
+* the search sees the running sampler averaged, as the production trim sees it running
 alterparam vdd=3.3
+alterparam samp=0
+alterparam averaged=1
 reset
 option temp=27
 
@@ -60,6 +63,8 @@ end
 
 alterparam code=$code
 alterparam vdd=$vcorner
+alterparam samp=1
+alterparam averaged=0
 reset
 echo trim_code = $code
 .endc

@@ -41,8 +41,14 @@ xnslaven knn gnn vss vss sg13_hv_nmos w=4u l=24u ng=2 ; as xnslavep
 xnscasn outp vbnc knn vss sg13_hv_nmos w=4u l=1u ; as xnscasp
 
 * common-mode trim at each output
-xfixp outp vbp vdd vdd sg13_hv_pmos w=8.7u l=16u ; 0.5 ua from the 4u/4u vbp diode, the cmfb balance point, long for flicker
-xtrimp outp vcmfb vss vss sg13_hv_nmos w=2u l=16u ; equal to the cmfb output diode
-xfixn outn vbp vdd vdd sg13_hv_pmos w=8.7u l=16u ; as xfixp
-xtrimn outn vcmfb vss vss sg13_hv_nmos w=2u l=16u ; as xtrimp
+* the source is a unit of the vbp diode and the sink a unit of the cmfb's sink reference, each with
+* its diode's cascode, so the two balance exactly where the cmfb's pair halves do
+xfixp fp vbp vdd vdd sg13_hv_pmos w=8.7u l=16u ; 0.5 ua, long for flicker
+xfcasp outp vbpc fp vdd sg13_hv_pmos w=4u l=1u ; holds xfixp's drain where the vbp diode has it
+xtrimp kp vcmfb vss vss sg13_hv_nmos w=2u l=16u ; the cmfb's sink unit
+xtcasp outp vbnc kp vss sg13_hv_nmos w=4u l=1u ; as xfcasp, for the sink
+xfixn fn vbp vdd vdd sg13_hv_pmos w=8.7u l=16u ; as xfixp
+xfcasn outn vbpc fn vdd sg13_hv_pmos w=4u l=1u ; as xfcasp
+xtrimn kn vcmfb vss vss sg13_hv_nmos w=2u l=16u ; as xtrimp
+xtcasn outn vbnc kn vss sg13_hv_nmos w=4u l=1u ; as xtcasp
 .ends

@@ -1,46 +1,55 @@
 # unit devices: generator, w per finger, l, fingers, rotation
 # w and l in um; every unit of a schematic device has the same size, so its schematic w is the sum
 array set unit {
-    load  {sg13_hv_pmos 2 4 1 0}
+    load  {sg13_hv_pmos 8.7 16 1 0}
+    pcas  {sg13_hv_pmos 4 1 1 0}
     pair  {sg13_hv_nmos 1 20 1 0}
     tail  {sg13_hv_nmos 4 16 1 0}
+    ncas  {sg13_hv_nmos 4 1 1 0}
     sink  {sg13_hv_nmos 2 16 1 0}
 }
 
 # rows from the top: unit kind, instance, terminal nets; B is the guard ring
+# pd is matched to both ps and px, so it takes the middle of the load row
 set rows {
     {
-        {load pd_1 {D sum G sum S vdd B vdd}}
-        {load ps_1 {D vcmfb G sum S vdd B vdd}}
-        {load ps_2 {D vcmfb G sum S vdd B vdd}}
-        {load pd_2 {D sum G sum S vdd B vdd}}
+        {pcas psc {D vcmfb G vbpc S ss B vdd}}
+        {load ps {D ss G sum S vdd B vdd}}
+        {load pd {D sd G sum S vdd B vdd}}
+        {load px {D dummy G dummy S vdd B vdd}}
+        {pcas pdc {D sum G vbpc S sd B vdd}}
     }
     {
         {pair dummy_1 {D vss G vss S vss B vss}}
         {pair a1_1 {D sum G outp S ta B vss}}
-        {pair a2_1 {D vdd G vcm S ta B vss}}
-        {pair a2_2 {D vdd G vcm S ta B vss}}
+        {pair a2_1 {D dummy G refp S ta B vss}}
+        {pair a2_2 {D dummy G refp S ta B vss}}
         {pair a1_2 {D sum G outp S ta B vss}}
         {pair dummy_2 {D vss G vss S vss B vss}}
     }
     {
         {pair dummy_3 {D vss G vss S vss B vss}}
         {pair b1_1 {D sum G outn S tb B vss}}
-        {pair b2_1 {D vdd G vcm S tb B vss}}
-        {pair b2_2 {D vdd G vcm S tb B vss}}
+        {pair b2_1 {D dummy G refn S tb B vss}}
+        {pair b2_2 {D dummy G refn S tb B vss}}
         {pair b1_2 {D sum G outn S tb B vss}}
         {pair dummy_4 {D vss G vss S vss B vss}}
     }
     {
-        {tail ta_1 {D ta G vbtail S vss B vss}}
-        {tail tb_1 {D tb G vbtail S vss B vss}}
-        {tail tb_2 {D tb G vbtail S vss B vss}}
-        {tail ta_2 {D ta G vbtail S vss B vss}}
-        {sink nd {D vcmfb G vcmfb S vss B vss}}
+        {ncas tac_1 {D ta G vbtailc S tad B vss}}
+        {ncas tbc_1 {D tb G vbtailc S tbd B vss}}
+        {tail ta_1 {D tad G vbtail S vss B vss}}
+        {tail tb_1 {D tbd G vbtail S vss B vss}}
+        {tail tb_2 {D tbd G vbtail S vss B vss}}
+        {tail ta_2 {D tad G vbtail S vss B vss}}
+        {ncas tbc_2 {D tb G vbtailc S tbd B vss}}
+        {ncas tac_2 {D ta G vbtailc S tad B vss}}
+        {ncas ndc {D vcmfb G vbnc S nd B vss}}
+        {sink nd {D nd G vcmfb S vss B vss}}
     }
 }
 
-set ports {vdd vss outp outn vcm vbtail vcmfb}
+set ports {vdd vss outp outn refp refn vbtail vbtailc vbpc vbnc vcmfb}
 set cell felbiquad_cmfb
 
 # spacing

@@ -42,12 +42,14 @@ set rows {
         {mirror dioden_4 {D0 vdd S1 dn D2 vdd G dn B vdd}}
     }
     {
-        {fix fixp {D outp G vbp S vdd B vdd}}
+        {fix fixp {D fp G vbp S vdd B vdd}}
+        {pcas fcasp {D outp G vbpc S fp B vdd}}
         {pcas scas1p {D outp G vbpc S s1p B vdd}}
         {pcas scas2p {D gnp G vbpc S s2p B vdd}}
         {pcas scas2n {D gnn G vbpc S s2n B vdd}}
         {pcas scas1n {D outn G vbpc S s1n B vdd}}
-        {fix fixn {D outn G vbp S vdd B vdd}}
+        {pcas fcasn {D outn G vbpc S fn B vdd}}
+        {fix fixn {D fn G vbp S vdd B vdd}}
     }
     {
         {mainp mainpp_1 {D vss G vtune S sp B sp}}
@@ -90,10 +92,12 @@ set rows {
         {nmirror nslaven_2 {D knn G gnn S vss B vss}}
     }
     {
-        {trim trimp {D outp G vcmfb S vss B vss}}
+        {trim trimp {D kp G vcmfb S vss B vss}}
+        {ncas tcasp {D outp G vbnc S kp B vss}}
         {ncas nscasp {D outn G vbnc S knp B vss}}
         {ncas nscasn {D outp G vbnc S knn B vss}}
-        {trim trimn {D outn G vcmfb S vss B vss}}
+        {ncas tcasn {D outn G vbnc S kn B vss}}
+        {trim trimn {D kn G vcmfb S vss B vss}}
     }
 }
 

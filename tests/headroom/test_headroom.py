@@ -66,7 +66,8 @@ def test_design_devices():
     pairs = ["xmainnp", "xmainnn", "xauxnp", "xauxnn", "xmainpp", "xmainpn", "xauxpp", "xauxpn"]
     mirrors = ["xslave1p", "xscas1p", "xslave2p", "xscas2p", "xslave1n", "xscas1n", "xslave2n", "xscas2n",
                "xnslavep", "xnscasp", "xnslaven", "xnscasn"]
-    assert sorted(names(devices)) == sorted(pairs + mirrors)
+    trim_cascodes = ["xfcasp", "xtcasp", "xfcasn", "xtcasn"]
+    assert sorted(names(devices)) == sorted(pairs + mirrors + trim_cascodes)
 
 
 def test_extracted_devices():
