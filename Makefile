@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-.PHONY: all netlists check tests headroom-test spectrum-test run-times-test run-times signoff sim devices aux-sweep flow clean
+.PHONY: all netlists check tests headroom-test spectrum-test run-times-test run-times signoff sim devices aux-sweep flow clean sampler-check
 
 all: netlists trim-lint trim-synth build/trim/felbiquad_trim_cosim.vvp layout model
 
@@ -59,3 +59,7 @@ flow:
 
 clean:
 	rm -rf build
+
+# the cutoff rows' averaged sampler against the running sampler, tt, extracted core
+sampler-check: all
+	$(SIGNOFF) sim signoff/felbiquad.toml sampler_check --corner tt --at temp=27 --at vdd=3.3 --out build/sampler_check

@@ -115,7 +115,8 @@ def run_model(params, *options):
 
 
 def main(argv):
-    """The model against the transistors, or with `tuning` the model's cutoff at the end codes alone."""
+    """The model against the transistors, or with `tuning` the model's cutoff at the end codes and the
+    shape of its response at the trimmed code."""
     if argv not in ([], ["tuning"]):
         raise SystemExit("usage: model.py [tuning]")
     tuning = argv == ["tuning"]
@@ -159,6 +160,9 @@ def main(argv):
     if tuning:
         for end in (0, CODES - 1):
             print(f"cutoff_code{end}_hz = {value(run_model(path, '+mode=cutoff', f'+code={end}'), 'cutoff_hz'):.1f}")
+        shape = run_model(path, "+mode=shape", f"+code={code}")
+        print(f"q_ratio = {value(shape, 'q_ratio'):.4f}")
+        print(f"peaking_db = {value(shape, 'peaking_db'):.3f}")
         return
 
     cutoff_transistor = value(whole, "cutoff_hz")

@@ -8,6 +8,7 @@ ROOT = os.getcwd()
 WORK = os.environ.get("SIGNOFF_DIR", ".")
 HEADER = os.environ.get("SIGNOFF_HEADER", "")
 NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
+CMOFS = os.environ.get("SIGNOFF_CMOFS", "0")
 
 # the whole macro in the bench fixture, as the plain decks have it
 FILTER = f"""
@@ -15,6 +16,7 @@ FILTER = f"""
 .include {NETLIST}
 .include {ROOT}/design/felbiquad.spice
 .include {ROOT}/benches/fixture.inc
+.param cmofs={CMOFS}
 xdut vdd 0 vddl inp inn outp outn vcm ibias trim0 trim1 trim2 trim3 trim4 trim5 trim_en in_sign out_sign felbiquad
 """
 

@@ -34,13 +34,13 @@ xc1n n1n vss cap_cmim w=57.7u l=57.7u
 xc1a n1p n1n cap_cmim w=117.3u l=117.3u
 xc1b n1n n1p cap_cmim w=117.3u l=117.3u
 
-* c2, 43 pf a side less the sampler's load: 5 pf grounded, 18.4 pf floating
+* c2, 43 pf a side less the sampler's load: 5 pf grounded, 18.1 pf floating
 * floating part set so that the -3 db point with the running sampler falls on the -90 degree point
 * that the trim finds, at tt, ss_cold and ff_hot
 xc2p outp vss cap_cmim w=57.7u l=57.7u
 xc2n outn vss cap_cmim w=57.7u l=57.7u
-xc2a outp outn cap_cmim w=78.3u l=78.3u
-xc2b outn outp cap_cmim w=78.3u l=78.3u
+xc2a outp outn cap_cmim w=77.6u l=77.6u
+xc2b outn outp cap_cmim w=77.6u l=77.6u
 
 * estimated wire and bottom-plate loads
 xwn1p n1p vss cparasitic c=120f
@@ -54,6 +54,12 @@ xwb2n outn vss cparasitic c=80f
 xwvt vtune vss cparasitic c=100f
 xwva vaux vss cparasitic c=60f
 xwvc vcm vss cparasitic c=80f
+* shared bias nets, run to every cell, both cmfbs, the dac and both slicers
+xwbp vbp vss cparasitic c=200f
+xwbpc vbpc vss cparasitic c=200f
+xwbnc vbnc vss cparasitic c=150f
+xwbt vbtail vss cparasitic c=150f
+xwbtc vbtailc vss cparasitic c=60f
 xwf1 vcmfb1 vss cparasitic c=30f
 xwf2 vcmfb2 vss cparasitic c=30f
 .ends

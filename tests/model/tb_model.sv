@@ -240,6 +240,32 @@ module tb_model;
               $sformatf("lag %.4f degrees against %.4f", lag, expected));
     endtask
 
+    // Q = sqrt(c2_diff / c1_diff) on the linear file, so 1/sqrt(2) and 1. At Q = 1 the -3 dB
+    // point is sqrt((1 + sqrt(5)) / 2) of the -90 degree point and the peak is 2/sqrt(3).
+    task automatic shape_tests(input string directory);
+        string names[2]  = '{"butterworth", "q_one"};
+        string lines[2]  = '{"c2_diff 45e-12", "c2_diff 90e-12"};
+        real   ratios[2] = '{1.0, 1.2720196495};
+        real   peaks[2]  = '{0.0, 1.2493873661};
+        real   cutoff, quadrature, peaking;
+        string error;
+
+        foreach (names[index]) begin
+            error = bench.load(write_variant(directory, names[index], "c2_diff", lines[index], ""));
+            check({"shape_", names[index], "_loads"}, error == "", error);
+            bench.cutoff_hz(36, cutoff);
+            bench.quadrature_hz(36, quadrature);
+            bench.peaking_db(36, quadrature, peaking);
+            check({"shape_", names[index], "_q_ratio"},
+                  cutoff > 0.0 && quadrature > 0.0
+                  && magnitude(cutoff / quadrature - ratios[index]) < 5.0e-4,
+                  $sformatf("%.3f Hz over %.3f Hz, %.5f against %.5f", cutoff, quadrature,
+                            cutoff / quadrature, ratios[index]));
+            check({"shape_", names[index], "_peaking"}, magnitude(peaking - peaks[index]) < 0.01,
+                  $sformatf("%.4f dB against %.4f", peaking, peaks[index]));
+        end
+    endtask
+
     function automatic real into_period(real time_ns, real origin_ns, real period_ns);
         return time_ns - origin_ns - period_ns * $floor((time_ns - origin_ns) / period_ns);
     endfunction
@@ -347,6 +373,7 @@ module tb_model;
         #(bench.filter.step_ns + 1.0);
         linear_tests(linear);
         slicer_tests();
+        shape_tests(directory);
         step_tests(typical);
 
         $display("%0d passed, %0d failed", passed, failed);
