@@ -127,9 +127,45 @@ binary ``build/model/model_top`` (built by ``make model``). It prints the cutoff
 
 Testbench ``tuning`` runs the same script with the argument ``tuning``: the same block decks without
 the thd record, then the model's cutoff at codes 0 and 63 at the corner's own temperature and
-supply. It is kept apart so that a fault on the tuning range needs no thd record. The planted fault
-``tests/faults/c2_floating_size.patch`` draws C2's floating halves at C1's size. The model reads it
-through ``c2_diff`` and row ``tuning_range_high`` fails.
+supply. It is kept apart so that a fault on the tuning range needs no thd record.
+
+The same run prints two figures of the model's response shape at the trimmed code
+(``model_top +mode=shape``). ``tuning.q_ratio`` is the -3 dB frequency over the -90 degree frequency,
+both bisected on the model's own tone runs as for the cutoff figures: 1 for a Butterworth response,
+about 1.27 at Q = 1 and about 0.96 at Q = 0.68. ``tuning.peaking_db`` is the highest gain over the dc
+gain, found by a golden-section search below the -90 degree point, and 0 when the gain only falls.
+The cells' excess phase lowers the -90 degree point and raises Q, so at tt the ratio reads 1.015
+where the same model without that phase gives 0.985.
+
+The planted fault ``tests/faults/c2_floating_size.patch`` draws C2's floating halves at C1's size, so
+node 2 carries about twice its capacitance and Q rises to about 1. The model reads it through
+``c2_diff``: row ``tuning_range_high`` fails at ss_cold, and the shape figures move at every corner.
+The table below comes from the model in ``signoff sim signoff/felbiquad.toml tuning --corner
+tt,ss_cold,ff_hot`` on the extracted core, without and with the patch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``q_ratio``
+     - ``peaking_db``
+     - ``q_ratio``, fault
+     - ``peaking_db``, fault
+   * - tt
+     - 1.0150
+     - 0.000
+     - 1.2960
+     - 1.371
+   * - ss_cold
+     - 1.0102
+     - 0.000
+     - 1.2931
+     - 1.358
+   * - ff_hot
+     - 1.0205
+     - 0.000
+     - 1.2997
+     - 1.388
 
 Make targets
 ------------
@@ -142,9 +178,10 @@ Make targets
    * - ``model``
      - builds ``build/model/model_top``
    * - ``model-test``
-     - the model's known-answer tests: a linear model's cutoff against the closed form of H(s), THD
+     - the model's known-answer tests: a linear model's cutoff against the closed form of H(s), its
+       ``q_ratio`` and peaking at Q = 1/sqrt(2) and Q = 1 (1.000 and 0 dB, 1.272 and 1.249 dB), THD
        of a synthetic tone with known HD2 and HD3, the step-halving check, and a missing or garbled
-       parameter file, which must stop the run
+       parameter file or code, which must stop the run
    * - ``model-params``
      - runs testbench ``model`` at tt, ss_cold and ff_hot and copies each ``params.txt`` to
        ``tests/cases/model_CORNER.txt``, which the logic testbench reads

@@ -35,17 +35,27 @@ $(MODEL_BUILD)/tb_logic: $(MODEL_SOURCES) tests/logic/tb_logic.sv | $(MODEL_BUIL
 
 model: $(MODEL_TOP)
 
-# known answers, then the top must stop on a missing and on a garbled file
+# known answers, then the top must stop on a missing and on a garbled file, and on a missing and
+# a garbled code
 model-test: $(MODEL_BUILD)/tb_model $(MODEL_TOP)
 	@mkdir -p $(MODEL_BUILD)/tests
 	$(MODEL_BUILD)/tb_model +scratch=$(MODEL_BUILD)/tests +linear=tests/cases/model_linear.txt \
 		+typical=tests/cases/model_typical.txt
-	@for file in $(MODEL_BUILD)/tests/absent.txt $(MODEL_BUILD)/tests/unparsed_value.txt; do \
-		if $(MODEL_TOP) +params=$$file +mode=cutoff +code=36 > $(MODEL_BUILD)/tests/top.log 2>&1; then \
-			echo "FAIL model_top ran on $$file"; exit 1; \
-		fi; \
-		grep -q 'model_top: ' $(MODEL_BUILD)/tests/top.log || { cat $(MODEL_BUILD)/tests/top.log; exit 1; }; \
-		echo "PASS model_top stops on $$file"; \
+	@for mode in cutoff shape; do \
+		for file in $(MODEL_BUILD)/tests/absent.txt $(MODEL_BUILD)/tests/unparsed_value.txt; do \
+			if $(MODEL_TOP) +params=$$file +mode=$$mode +code=36 > $(MODEL_BUILD)/tests/top.log 2>&1; then \
+				echo "FAIL model_top ran on $$file"; exit 1; \
+			fi; \
+			grep -q 'model_top: ' $(MODEL_BUILD)/tests/top.log || { cat $(MODEL_BUILD)/tests/top.log; exit 1; }; \
+			echo "PASS model_top +mode=$$mode stops on $$file"; \
+		done; \
+		for code in "" +code=3x; do \
+			if $(MODEL_TOP) +params=tests/cases/model_linear.txt +mode=$$mode $$code > $(MODEL_BUILD)/tests/top.log 2>&1; then \
+				echo "FAIL model_top ran with $${code:-no +code}"; exit 1; \
+			fi; \
+			grep -q 'model_top: ' $(MODEL_BUILD)/tests/top.log || { cat $(MODEL_BUILD)/tests/top.log; exit 1; }; \
+			echo "PASS model_top +mode=$$mode stops with $${code:-no +code}"; \
+		done; \
 	done
 
 model-thd-sweep: $(MODEL_TOP)

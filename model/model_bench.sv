@@ -16,6 +16,11 @@ module model_bench;
     localparam real CUTOFF_GAIN     = 0.70710678118654752;
     localparam real CUTOFF_RESOLUTION = 1.0e-5;
 
+    // peaking search, golden section on a log scale
+    localparam real PEAK_SPAN       = 16.0;
+    localparam real PEAK_RESOLUTION = 1.0e-3;
+    localparam real GOLDEN          = 0.61803398874989485;
+
     // tester
     real        tone_amplitude = 0.0, tone_frequency = TONE_FREQUENCY;
     real        in_offset = 0.0, in_common = 0.0;
@@ -166,43 +171,100 @@ module model_bench;
         lag_deg = -fold_deg(output_record.phase_deg(1) - input_record.phase_deg(1));
     endtask
 
-    // -3 dB point against the dc gain, bisected on a log scale; -1 if not bracketed
-    task automatic cutoff_hz(input int at_code, output real cutoff);
-        real reference, low, high, middle, gain, lag;
+    // Where the gain against reference falls through sqrt(1/2), or with by_lag set where the lag
+    // rises through 90 degrees, bisected on a log scale; -1 if not bracketed
+    task automatic crossing_hz(input int at_code, input bit by_lag, input real reference,
+                               output real crossing);
+        real low, high, middle, beyond;
         int  widenings = 0;
 
-        dc_gain(at_code, reference);
         low  = 0.8 * natural_hz(at_code);
         high = 1.25 * natural_hz(at_code);
 
-        tone_response(at_code, low, SMALL_AMPLITUDE, gain, lag);
-        while (gain / reference < CUTOFF_GAIN && widenings < 8) begin
+        past_target(at_code, low, by_lag, reference, beyond);
+        while (beyond > 0.0 && widenings < 8) begin
             high = low;
             low  = low / 1.5;
             widenings++;
-            tone_response(at_code, low, SMALL_AMPLITUDE, gain, lag);
+            past_target(at_code, low, by_lag, reference, beyond);
         end
-        tone_response(at_code, high, SMALL_AMPLITUDE, gain, lag);
-        while (gain / reference > CUTOFF_GAIN && widenings < 8) begin
+        past_target(at_code, high, by_lag, reference, beyond);
+        while (beyond < 0.0 && widenings < 8) begin
             low  = high;
             high = high * 1.5;
             widenings++;
-            tone_response(at_code, high, SMALL_AMPLITUDE, gain, lag);
+            past_target(at_code, high, by_lag, reference, beyond);
         end
         if (widenings >= 8) begin
-            cutoff = -1.0;
+            crossing = -1.0;
             return;
         end
 
         while (high / low > 1.0 + CUTOFF_RESOLUTION) begin
             middle = $sqrt(low * high);
-            tone_response(at_code, middle, SMALL_AMPLITUDE, gain, lag);
-            if (gain / reference > CUTOFF_GAIN)
+            past_target(at_code, middle, by_lag, reference, beyond);
+            if (beyond < 0.0)
                 low = middle;
             else
                 high = middle;
         end
-        cutoff = $sqrt(low * high);
+        crossing = $sqrt(low * high);
+    endtask
+
+    // positive above the crossing that crossing_hz looks for
+    task automatic past_target(input int at_code, input real frequency, input bit by_lag,
+                               input real reference, output real beyond);
+        real gain, lag;
+        tone_response(at_code, frequency, SMALL_AMPLITUDE, gain, lag);
+        beyond = by_lag ? lag - 90.0 : CUTOFF_GAIN - gain / reference;
+    endtask
+
+    // -3 dB point against the dc gain
+    task automatic cutoff_hz(input int at_code, output real cutoff);
+        real reference;
+        dc_gain(at_code, reference);
+        crossing_hz(at_code, 1'b0, reference, cutoff);
+    endtask
+
+    // -90 degree point
+    task automatic quadrature_hz(input int at_code, output real quadrature);
+        crossing_hz(at_code, 1'b1, 1.0, quadrature);
+    endtask
+
+    // Highest gain over the dc gain in dB, 0 when the gain only falls and -1 without a -90 degree
+    // point. The search runs below that point, since a second-order low-pass peaks below it.
+    task automatic peaking_db(input int at_code, input real quadrature, output real peaking);
+        real reference, low, high, inner_low, inner_high, gain_low, gain_high, gain, lag;
+
+        if (!(quadrature > 0.0)) begin
+            peaking = -1.0;
+            return;
+        end
+
+        dc_gain(at_code, reference);
+        low        = $ln(quadrature / PEAK_SPAN);
+        high       = $ln(quadrature);
+        inner_low  = high - GOLDEN * (high - low);
+        inner_high = low + GOLDEN * (high - low);
+        tone_response(at_code, $exp(inner_low), SMALL_AMPLITUDE, gain_low, lag);
+        tone_response(at_code, $exp(inner_high), SMALL_AMPLITUDE, gain_high, lag);
+        while (high - low > PEAK_RESOLUTION) begin
+            if (gain_low > gain_high) begin
+                high       = inner_high;
+                inner_high = inner_low;
+                gain_high  = gain_low;
+                inner_low  = high - GOLDEN * (high - low);
+                tone_response(at_code, $exp(inner_low), SMALL_AMPLITUDE, gain_low, lag);
+            end else begin
+                low        = inner_low;
+                inner_low  = inner_high;
+                gain_low   = gain_high;
+                inner_high = low + GOLDEN * (high - low);
+                tone_response(at_code, $exp(inner_high), SMALL_AMPLITUDE, gain_high, lag);
+            end
+        end
+        gain    = (gain_low > gain_high) ? gain_low : gain_high;
+        peaking = (gain > reference) ? 20.0 * $log10(gain / reference) : 0.0;
     endtask
 
     // 1 kHz at the fitted code, noise off

@@ -39,6 +39,22 @@ module model_top;
         $display("%s = %.3f", name, cutoff);
     endtask
 
+    // -3 dB over -90 degree point, 1 at Butterworth and rising with Q
+    task automatic print_shape(int at_code);
+        real cutoff, quadrature, peaking;
+        bench.cutoff_hz(at_code, cutoff);
+        bench.quadrature_hz(at_code, quadrature);
+        if (cutoff < 0.0 || quadrature < 0.0)
+            $fatal(1, "model_top: no -3 dB or no -90 degree point near %.0f Hz at code %0d",
+                   bench.natural_hz(at_code), at_code);
+        bench.peaking_db(at_code, quadrature, peaking);
+        $display("code = %0d", at_code);
+        $display("cutoff_hz = %.3f", cutoff);
+        $display("quadrature_hz = %.3f", quadrature);
+        $display("q_ratio = %.5f", cutoff / quadrature);
+        $display("peaking_db = %.4f", peaking);
+    endtask
+
     task automatic print_thd(string name, real vpp, bit detail);
         real thd, hd2, hd3, node1_ripple, out_ripple;
         bench.thd_run(vpp, thd, hd2, hd3, node1_ripple, out_ripple);
@@ -72,6 +88,8 @@ module model_top;
         mode = plusarg("mode");
         case (mode)
             "cutoff": print_cutoff("cutoff_hz", whole_plusarg("code", 0, CODES - 1));
+
+            "shape": print_shape(whole_plusarg("code", 0, CODES - 1));
 
             "thd": begin
                 vpp = real_plusarg("amp");
