@@ -11,9 +11,11 @@ STOP = 2.9e-3
 VDDL = float(os.environ["SIGNOFF_VDDL"])
 
 # the chip's own slicers make the signs at vddl; the bridges only read their levels for the engine,
-# and the clock is made inside the wrapper, so no clock edge sets an analog breakpoint
+# and the clock is made inside the wrapper, so no clock edge sets an analog breakpoint.
+# the sampler is its averaged equivalent, whose gain at the -3 db point is that of the running one
+# (make sampler-check); its edges took 40% of the time points and gave the same code at tt
 SEARCH = FILTER + f"""
-.param fin=10k amp=1.0 ten=1
+.param fin=10k amp=1.0 ten=1 samp=0 averaged=1
 asigns [in_sign out_sign] [in_digital out_digital] signs
 .model signs adc_bridge in_low={VDDL / 2} in_high={VDDL / 2}
 atrim [in_digital out_digital] [s5 s4 s3 s2 s1 s0 sdone sfail] engine
