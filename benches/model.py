@@ -53,6 +53,7 @@ SLICER = f"""
 .end
 """
 
+CELL_PEAK = 0.5
 MODEL = os.environ.get("FELBIQUAD_MODEL", os.path.join(ROOT, "build/model/model_top"))
 
 
@@ -134,8 +135,16 @@ def main(argv):
     params = {"code": code}
     for name in ("c1_diff", "c1_cm", "c2_diff", "c2_cm"):
         params[name] = value(whole, name)
-    for name in ("g3", "k2", "g1_cm_slope", "g_cm_in", "go", "excess_phase_deg", "noise_density"):
+    for name in ("k2", "g1_cm_slope", "g_cm_in", "go", "excess_phase_deg", "noise_density"):
         params[name] = value(cell, name)
+
+    # with the auxiliary pair cancelling the cubic term, the fifth-order term is as large at the
+    # cells' swing, so the model's cubic is the one that gives the sweep's third harmonic there
+    sweep = {}
+    for name in ("cubic_up.txt", "cubic_down.txt"):
+        inputs, columns = spectrum.load(os.path.join(WORK, name))
+        sweep.update(zip(inputs, columns["idiff"]))
+    params["g3"] = spectrum.describing_cubic(sweep.items(), CELL_PEAK)
     params["g_cm1"] = params["g_cm2"] = value(common, "g_cm")
     params["k2_node1"] = params["k2_node2"] = value(common, "k2_node")
     params["k4_node1"] = params["k4_node2"] = value(common, "k4_node")

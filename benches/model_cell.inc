@@ -5,6 +5,16 @@ set case = t
 let g3 = $g3_t
 print g3
 
+* the same transfer for the model's cubic, which is taken at the 0.5 v peak that every cell sees
+set wr_vecnames
+set wr_singlescale
+dc vd 0 0.5 0.005
+let idiff = i(voutp) - i(voutn)
+wrdata cubic_up.txt idiff
+dc vd 0 -0.5 -0.005
+let idiff = i(voutp) - i(voutn)
+wrdata cubic_down.txt idiff
+
 * common-mode output against the differential input
 set sweep = vd
 .include $ROOT/benches/quad_fit.inc

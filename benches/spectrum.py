@@ -25,6 +25,34 @@ def load(path):
     return time, columns
 
 
+
+def describing_cubic(sweep, amplitude, points=720):
+    """The cubic coefficient that gives a static transfer's third harmonic at one amplitude.
+
+    sweep is (x, i) pairs of a dc sweep that covers -amplitude to amplitude. i(A cos t) has a cos 3t
+    term b3 = (2/pi) int_0^pi i(A cos t) cos 3t dt, and g3 x^3 alone gives b3 = g3 A^3 / 4.
+    """
+    if amplitude <= 0:
+        raise ValueError(f"amplitude {amplitude} is not positive")
+    pairs = sorted(sweep)
+    xs = [x for x, _ in pairs]
+    if len(xs) < 8 or len(set(xs)) != len(xs):
+        raise ValueError("the sweep needs at least 8 distinct points")
+    if xs[0] > -amplitude + 1e-9 or xs[-1] < amplitude - 1e-9:
+        raise ValueError(f"the sweep covers {xs[0]:g} to {xs[-1]:g}, not +-{amplitude:g}")
+    total = 0.0
+    below = 0
+    for step in range(points):
+        angle = math.pi * (step + 0.5) / points
+        x = amplitude * math.cos(angle)
+        while below < len(xs) - 2 and xs[below + 1] < x:
+            below += 1
+        while below > 0 and xs[below] > x:
+            below -= 1
+        (x0, i0), (x1, i1) = pairs[below], pairs[below + 1]
+        total += (i0 + (i1 - i0) * (x - x0) / (x1 - x0)) * math.cos(3 * angle)
+    return 4 * (2 * total / points) / amplitude ** 3
+
 def window(time, frequency, periods):
     """Index range of the last whole periods, on a uniform time grid."""
     step = (time[-1] - time[0]) / (len(time) - 1)

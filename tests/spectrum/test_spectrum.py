@@ -134,3 +134,43 @@ def test_bad_periods_fail(tmp_path, periods):
     result = run(tmp_path, "thd", "record.txt", "1000", *periods)
     assert result.returncode != 0
     assert "thd_dbc" not in result.stdout
+
+
+# describing-function cubic
+
+def sweep_of(function, low=-0.5, high=0.5, count=201):
+    return [(low + (high - low) * k / (count - 1), function(low + (high - low) * k / (count - 1))) for k in range(count)]
+
+
+def test_cubic_of_a_pure_cubic():
+    assert spectrum.describing_cubic(sweep_of(lambda x: 4e-6 * x - 2e-7 * x ** 3), 0.5) == pytest.approx(-2e-7, rel=1e-3)
+
+
+def test_cubic_of_a_fifth_power():
+    # x^5 at amplitude A has b3 = 5 A^5 / 16, so g3 = 1.25 A^2
+    assert spectrum.describing_cubic(sweep_of(lambda x: 1e-6 * x ** 5), 0.5) == pytest.approx(1e-6 * 1.25 * 0.25, rel=2e-3)
+
+
+def test_cubic_ignores_order_and_even_terms():
+    points = sweep_of(lambda x: 3e-6 * x ** 2 + 1e-7 * x ** 3)
+    assert spectrum.describing_cubic(list(reversed(points)), 0.4) == pytest.approx(1e-7, rel=1e-3)
+
+
+def test_cubic_sign_and_amplitude():
+    points = sweep_of(lambda x: x ** 3 + x ** 5)
+    small, large = spectrum.describing_cubic(points, 0.2), spectrum.describing_cubic(points, 0.5)
+    assert small == pytest.approx(1 + 1.25 * 0.04, rel=2e-3)
+    assert large == pytest.approx(1 + 1.25 * 0.25, rel=2e-3)
+    assert spectrum.describing_cubic([(x, -i) for x, i in points], 0.5) == pytest.approx(-large)
+
+
+@pytest.mark.parametrize("points, amplitude", [
+    (sweep_of(lambda x: x ** 3, -0.3, 0.3), 0.5),
+    (sweep_of(lambda x: x ** 3, 0.0, 0.5), 0.5),
+    (sweep_of(lambda x: x ** 3)[:5], 0.5),
+    ([(0.1, 1.0)] * 20, 0.05),
+    (sweep_of(lambda x: x ** 3), 0.0),
+])
+def test_cubic_refuses_a_short_or_garbled_sweep(points, amplitude):
+    with pytest.raises(ValueError):
+        spectrum.describing_cubic(points, amplitude)
