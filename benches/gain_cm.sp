@@ -14,10 +14,6 @@ foreach offset -0.05 -0.025 0.025 0.05
   ac lin 1 1k 1k
   let gain_db = db((v(outp)-v(outn))/v(d))
   print gain_db
-  op
-  let offset_mv = 1000*(v(vcmi)-v(vcms))
-  let node2_cm_mv = 1000*((v(outp)+v(outn))/2-v(vcm))
-  print offset_mv node2_cm_mv
 end
 .endc
 .end

@@ -14,7 +14,7 @@ xmainpn vss vtune sn sn sg13_hv_pmos w=18u l=8u ng=2 ; as xmainpp
 
 * auxiliary composite pairs
 xauxnp dp inp sap vss sg13_hv_nmos w=1u l=8u ng=2 ; width from the cubic fit, 2.5% of the main current
-xauxpp vss vaux sap sap sg13_hv_pmos w=3u l=8u ng=2 ; vaux 0.30 v above vzero
+xauxpp vss vaux sap sap sg13_hv_pmos w=3u l=8u ng=2 ; vaux about 0.5 v above vtune at the trimmed code
 xauxnn dn inn san vss sg13_hv_nmos w=1u l=8u ng=2 ; as xauxnp
 xauxpn vss vaux san san sg13_hv_pmos w=3u l=8u ng=2 ; as xauxpp
 

@@ -37,12 +37,10 @@ are defined in ``scripts/crossings.toml``.
 Results
 -------
 
-Every figure below comes from ``make crossings`` as two ``signoff sim scripts/crossings.toml`` runs
-(the slicer's run after its redesign), with felbiquad_gm and felbiquad_cmfb extracted from their
-layouts and the other blocks, the slicer among them, from the schematic. ``trim_ac``
-searches its code at 27 C and 3.3 V with the corner's process and passives and then reads the cutoff
-at the corner's own temperature and supply, so its figure includes the hold drift that row ``hold``
-bounds at 15%.
+Every figure below comes from one ``make crossings`` run on commit 1afc2f0 (the balanced common mode,
+C2 recentred on the averaged sampler), with felbiquad_gm and felbiquad_cmfb extracted from their
+layouts and the other blocks from the schematic. ``trim_ac`` searches its code and reads its cutoff
+at 27 C and 3.3 V with the corner's process and passives, as its rows do.
 
 .. list-table::
    :header-rows: 1
@@ -61,72 +59,70 @@ bounds at 15%.
      - 0.078
      - 0.462
      - 0.179
-     - 0.050
+     - 0.052
    * - ``gm_block`` excess phase at 10 kHz (degrees)
      - 0.78
      - 0.88
      - 0.78
      - 0.88
    * - ``cmfb_block`` phase margin (degrees)
-     - 86.8
-     - 85.8
-     - 86.1
-     - 86.6
+     - 78.0
+     - 74.3
+     - 75.5
+     - 77.0
    * - ``cmfb_block`` common-mode error (mV)
-     - 7.3
-     - 5.4
-     - 7.3
-     - 5.6
+     - -0.019
+     - -0.045
+     - -0.019
+     - -0.042
    * - ``bias_dc`` vcm (V)
-     - 2.160
-     - 1.765
-     - 2.124
-     - 1.802
+     - 2.167
+     - 1.770
+     - 2.131
+     - 1.807
    * - ``bias_dc`` DAC step (mV)
-     - 3.40
-     - 2.85
-     - 2.81
-     - 3.46
+     - 3.42
+     - 2.86
+     - 2.82
+     - 3.47
    * - ``trim_ac`` code
-     - 50
-     - 7
-     - 11
-     - 44
-   * - ``trim_ac`` cutoff held at the corner (Hz)
-     - 10310
-     - 9478
-     - 10316
-     - 9325
+     - 53
+     - 16
+     - 21
+     - 46
+   * - ``trim_ac`` cutoff, sampler averaged (Hz)
+     - 9988
+     - 10065
+     - 9988
+     - 9947
    * - ``slicer`` delay difference (ns)
-     - 16.6
-     - 24.0
-     - 13.3
-     - 27.6
+     - 16.2
+     - 23.6
+     - 13.1
+     - 27.4
    * - ``slicer`` hysteresis, smaller of the two (mV)
-     - 2.75
-     - 4.05
-     - 2.85
-     - 3.85
+     - 2.60
+     - 3.80
+     - 2.60
+     - 3.80
    * - ``slicer`` current on, larger (uA)
-     - 1.66
      - 1.68
-     - 1.66
-     - 1.69
-   * - ``slicer`` input capacitance on (fF)
-     - 44.9
-     - 44.0
-     - 44.9
-     - 43.9
+     - 1.71
+     - 1.68
+     - 1.71
+   * - ``slicer`` input capacitance, larger (fF)
+     - 45.0
+     - 44.2
+     - 45.1
+     - 44.1
    * - ``slicer`` kick on node 2 (mV)
      - 0.007
-     - 0.008
+     - 0.009
      - 0.009
      - 0.008
 
-No block stopped working at these corners, and every slicer row is met at each of them. The
-closest figure is the cubic ratio at fast and hot with 3.0 V (0.462 against the 0.5 of row
-``gm_cubic``), taken on ideal bias. On the chip's own bias the same row already fails at ff_hot (see
-``signoff/pending``), so this corner adds no new case and no row was added for it. The held cutoff moves by
--6.8% at ff_hot_slow_passives and +3.2% at ss_cold_fast_passives, inside the 15% of row ``hold``.
-The ``trim_ac`` figures were run again after C2 was recentred (77 um sides), and the other blocks
-do not depend on C2.
+No block stopped working at these corners, and every row of the five testbenches is met at each of
+them. The closest figure is the cubic ratio at fast and hot with 3.0 V (0.462 against the 0.5 of row
+``gm_cubic``), taken on ideal bias; on the chip's own bias the cubic ratio at ff_hot is
+0.079 (``signoff sim`` of ``gm_dc`` on f7d7af1). The trimmed cutoffs lie within 9947 to 10065 Hz at the four crossings. The CMFB's static
+common-mode error stays under 0.05 mV.

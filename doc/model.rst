@@ -228,7 +228,7 @@ The tables below were made by ``make model-thd-sweep model-codes model-trim mode
 parameter files in ``tests/cases``, which ``make model-params`` wrote from testbench ``model`` on the
 extracted core. The model trims at each corner's own temperature and supply (0 C and 3.0 V at
 ss_cold, 70 C and 3.6 V at ff_hot), so its codes differ from those found at 27 C and 3.3 V. The
-cells' noise at the band-average density moves no edge by a count, so every seed gives the same
-code.
+cells' noise moves a sum by a count or two, which changes the code only where a decision lies that
+close to the target. In the recorded trims no decision did, so every seed gave the same code.
 
 .. include:: model_results.rst

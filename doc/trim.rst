@@ -36,7 +36,7 @@ Otherwise, or when an edge is missing for two tone periods, fail is asserted. Bo
 take the same tolerance: code 0 is kept when it reads less than two counts below the target, and a
 search that ends with code 63 above the target pairs it with code 62 instead of forming 64 (which
 would wrap to 0), so code 63 is kept when it reads less than two counts above. Farther out, either
-end fails. An inverted or swapped comparator reads near half a period and fails.
+end fails. An inverted or swapped comparator reads near three quarters of a period and fails.
 
 .. list-table:: ports of felbiquad_trim
    :header-rows: 1
