@@ -286,3 +286,115 @@ otherwise.
        and its rest offset of 8.8 mV (tt) handed to the model (failure note "Model common mode from a
        held node").
      - As D10.
+
+Rows E1 to E14 are the findings of the review of the drawn core, the model and the engine, and of
+the plan's third revision. Their results come from the ``signoff run`` inside ``.ci/run`` on a clean
+clone of commit 9fb6e4e, with felbiquad_gm and felbiquad_cmfb extracted from their layouts in every
+instance and the bias block, the DAC and the slicers from the schematic, unless the row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 28 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run and its result now
+   * - E1
+     - Both nodes sat 8 to 11 mV above vcm because the fixed sources and the sinks' balance current
+       came through copies of different units and drain voltages. The CMFB's sense pairs turned the
+       offset into 2.5 mV of 2 kHz ripple, which set the THD at -51 dBc.
+     - high
+     - Balance by construction (failure note "Node common mode 8 to 11 mV above vcm"): the vbp diode
+       is two units of the fixed source with its cascode, the vbtail branch one such unit into a stack
+       of the tail and tail-cascode units, every tail cascoded, both halves of each pair into equal
+       diodes, and each copy of the summing diode and of the sink reference one unit with its
+       diode's cascode.
+     - Rows cm_static (+-1 mV), cm_ripple_node1 and cm_ripple_node2 (0.5 mV), thd_target (-60 dBc)
+       and thd_mismatch_target (-55 dBc, five seeds at tt and ss_cold): static common mode -0.002, 0.098 and -0.081 mV (tt, ss_cold, ff_hot), ripple 0.03 to 0.16 mV, THD -80.9, -84.4 and -78.0 dBc, worst of five seeds -55.1 dBc at tt and -55.9 dBc at ss_cold. The seeds' worst ripple is 3.1 mV at node 1 from the cells' own mirror mismatch, which the balance does not remove.
+   * - E2
+     - Q was 3% low, so every trimmed cutoff landed 1 to 2% low (9830, 9804, 9939 Hz) and the worst
+       seed at 9750 Hz.
+     - medium
+     - C2's floating halves sized so that the -3 dB point with the running sampler falls on the
+       -90 degree point, C1 and C2 scaled together to keep the codes in mid-range (failure note
+       "Every trimmed cutoff 1 to 2% low").
+     - Rows trim_cutoff_centred and trim_ac_cutoff_centred (9900 to 10100 Hz) and trim_cutoff_seeds
+       and trim_cutoff_seeds_corners (9800 to 10200 Hz): production trim 9946, 9913 and 10065 Hz at codes 34, 52 and 16; ``trim_ac`` 10022, 9988 and 10065 Hz; seeds 9956 to 10041 Hz at tt, 9926 to 10001 Hz at ss_cold and 9986 to 10081 Hz at ff_hot.
+   * - E3
+     - The input common-mode range for +-0.5 dB was -10 to +30 mV, centred on E1's offset.
+     - medium
+     - CMFB2 compares node 2 with the input's common mode (E13).
+     - Row gain_input_cm_wide (``gain_cm``, +-25 and +-50 mV at every corner), headroom_input_cm
+       (ss_cold, +-50 mV) and thd_input_cm (tt, +-50 mV): gain within -0.007 to -0.003 dB at every corner and offset, least saturation margin 65.0 mV at +50 mV, THD -77.5 and -79.2 dBc.
+   * - E4
+     - ``gm_dc`` and the model's cell run on ideal sources at the DAC's outputs and an E-source in
+       place of the CMFB, and the shared bias nets carry no wire load.
+     - medium
+     - Estimated loads of 60 to 200 fF on vbp, vbpc, vbnc, vbtail and vbtailc. The chip's own DAC and
+       CMFB in those two decks are not built yet.
+     - Open in ``signoff/pending`` (block_decks_chip_blocks): the decks still use the stand-ins, which
+       leave the DC figures unchanged and leave the string's noise out of the model.
+   * - E5
+     - Code 63 read one count above the target ended in fail, while code 0 two counts under it was
+       accepted.
+     - medium
+     - Code 63 above the target takes the final pair with code 62 and the same two-count tolerance
+       (failure note "Code 63 failed where code 0 passed").
+     - ``make trim-test``: 57 passed with its one listed miss, nine end-of-range cases among them.
+       Testbench ``logic``: 84 cases, ``failures = 0``, among them answers of 0 and 63 and cases just beyond each end, which end in fail.
+   * - E6
+     - The C2 fault was caught at ss_cold only, by the code-63 cutoff.
+     - medium
+     - A model figure that sees Q: the ratio of the model's -3 dB frequency to its -90 degree
+       frequency at the trimmed code.
+     - Row model_q_ratio (``tuning``) and the fault tests/faults/c2_floating_size.patch, which now
+       names that row: 1.015, 1.010 and 1.020 on the circuit; the fault reads 1.293 to 1.300 at every corner and is caught (``signoff sim`` of ``tuning`` on the patched copy, and the fault run of the CI).
+   * - E7
+     - The drawn cells fill 9% of their boxes.
+     - medium
+     - Open: the denser redraw comes with the remaining blocks' layouts. The cells were redrawn to the
+       balanced netlists at about the same density.
+     - felbiquad_gm 165.2 x 153.5 um, felbiquad_cmfb 151.1 x 55.9 um (``signoff run`` of
+       ``signoff/felbiquad_gm.toml`` and ``signoff/felbiquad_cmfb.toml`` in the same CI run).
+   * - E8
+     - The published CMFB plot and rule figures showed a superseded cell.
+     - medium
+     - Open: plots and rule tables made by make from the build are the next piece of layout work.
+       Both plots were regenerated from the redrawn cells with ``make layout-plots``.
+     - ``doc/layout_gm.png`` and ``doc/layout_cmfb.png`` from the layouts of this commit.
+   * - E9
+     - Common-centroid order is claimed but no test reads it.
+     - medium
+     - Open, with the remaining layouts: a test of the placement tables with a planted AABB fault.
+     - None yet.
+   * - E10
+     - Power-down would leave every composite pair conducting about 4.3 uA.
+     - high
+     - Open: power-down is not built yet. vtune and vaux must be pulled to vdd with pd.
+     - None yet; the macro has no pd pin.
+   * - E11
+     - The running sampler lowers Q, so a cutoff read with the switch frozen in track is about 1%
+       high, and centring on the plan's sign would ship parts 2% low.
+     - high
+     - Every cutoff row and the code search use the running sampler's averaged equivalent, 25 MOhm
+       to vcm and 0.5 pF a side.
+     - ``make sampler-check`` at tt, 27 C, 3.3 V: the averaged load puts the -3 dB point at 10022 Hz, the switch frozen in track at 10127 Hz, and a transient with the sampler running reads -3.01 dB at 10022 Hz (``doc/sampler.rst``).
+   * - E12
+     - Balancing only the last copies still left 7 to 8 nA a side, about 2 mV.
+     - high
+     - As E1: the whole chain from one unit each, cascoded at its diode's drain voltage.
+     - As E1, and ``cmfb_block`` prints the static common mode of one extracted CMFB: -0.03, -0.02 and -0.04 mV (``signoff/felbiquad_cmfb.toml`` in the same CI run), against 6.6 mV before.
+   * - E13
+     - CMFB2 was kept on vcm for a wrong reason; on vcm the gain moves 0.018 dB a millivolt.
+     - medium
+     - CMFB2's reference pairs take inp and inn on their gates (ports refp and refn).
+     - As E3; ``startup_drive`` holds the drive at 0 V for 100 us at power-up: 0.03 mV from the drive's common mode 1 ms after the supply ramp, node 2 within 5 mV of it 11 us after release (tt).
+   * - E14
+     - The run-time plan left no room for the new configurations.
+     - low
+     - The trim co-simulation uses the sampler's averaged equivalent (28% fewer points at tt, same
+       code), and the input common-mode rows share one search a corner.
+     - Not closed: the whole ``.ci/run`` took 43.0 minutes, 267.6 run-minutes in the filter's ``signoff run``, with ff_hot runs slowed by source-stepped operating points (``doc/run_times.rst``, ``signoff/pending``).

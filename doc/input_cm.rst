@@ -2,17 +2,61 @@ Input common-mode range
 =======================
 
 Each transconductor is a pseudo-differential pair without a tail, so its gm follows the common mode
-of its own input. Gm1 sees the common mode that the driver applies at inp and inn, while Gm2 sees
-node 2, which the CMFB holds at vcm. An input common-mode offset from pin vcm therefore changes the
-ratio Gm1 / Gm2 and with it the passband gain. The input must be driven at the common mode of pin
-vcm, and the range below is the offset that the driver may add.
+of its own input. Gm1 sees the common mode that the driver applies at inp and inn. CMFB2 compares
+node 2 with that same common mode (its reference pairs take inp and inn on their gates), so node 2,
+and with it the inputs of Gm2 and Gm4, follow the driver. Gm1, Gm2 and Gm4 then move together, and
+the passband gain Gm1 / Gm2 stays flat to first order. The input may be driven within 50 mV of the
+common mode of pin vcm.
 
-The range is the set of offsets over which the 1 kHz passband gain stays within the specification's
-function_typical limits of -0.5 to 0.5 dB and the THD at 1.0 Vpp stays at or below -40 dBc. The
-gain is judged as printed, not against its value at zero offset.
+Results
+-------
 
-Measurement
------------
+From the ``signoff run`` inside ``.ci/run`` on a clean clone of commit 9fb6e4e, with felbiquad_gm
+and felbiquad_cmfb extracted and the other blocks from the schematic. ``gain_cm`` searches the code
+with the input at vcm, as the tester trims, and then reads the 1 kHz gain from .ac at each offset,
+with the running ADC sampler averaged.
+
+.. list-table:: 1 kHz passband gain (dB) against input common-mode offset, ``gain_cm``
+   :header-rows: 1
+
+   * - corner
+     - -50 mV
+     - -25 mV
+     - +25 mV
+     - +50 mV
+   * - tt
+     - -0.0052
+     - -0.0046
+     - -0.0037
+     - -0.0034
+   * - ss_cold
+     - -0.0066
+     - -0.0059
+     - -0.0047
+     - -0.0042
+   * - ff_hot
+     - -0.0033
+     - -0.0032
+     - -0.0031
+     - -0.0031
+
+In the same run the passband gain from power-up (``function``) is -0.0041 and -0.0036 dB at -10 and
++30 mV (tt), THD at 1.0 Vpp (``thd``) is -77.5 and -79.2 dBc at -50 and +50 mV (tt), and the least
+saturation margin over a 1.0 Vpp cycle (``headroom``) is 107.9 and 65.0 mV at -50 and +50 mV
+(ss_cold). Node 2 follows the input: it sits 49.5 mV above vcm at +50 mV (a ``signoff sim`` of
+``gain_cm`` on the schematic of be23168, tt). The +50 mV end takes 43 mV of the margin at ss_cold, where the output's
+peak nears the PMOS slaves. ``make input-cm`` was not run again at every corner, and it stands in
+``signoff/pending``.
+
+Before CMFB2 followed the input
+-------------------------------
+
+With CMFB2 on vcm, Gm2 saw node 2 held at vcm, so an input common-mode offset changed the ratio
+Gm1 / Gm2 and with it the passband gain, about 0.18 dB per 10 mV. The sweep below is from that
+design.
+
+Measurement, before
+^^^^^^^^^^^^^^^^^^^
 
 ``make input-cm`` runs the ``function`` and ``thd`` testbenches through ``signoff sim`` at tt on the
 schematic, with fixture parameter cmofs stepped from -50 mV to 50 mV in 5 mV steps. The tester drive
@@ -21,8 +65,8 @@ in the fixture is a buffered copy of pin vcm plus cmofs, with the differential t
 zero offset. ``scripts/input_cm.py`` reads both logs, fails on any offset that printed no figure, and
 finds the run of passing offsets around zero. ``make input-cm-table`` tabulates the last sweep again.
 
-Results
--------
+Results, before
+^^^^^^^^^^^^^^^
 
 Schematic, tt, ``make input-cm`` on commit cdca054, whose top level had no slicers yet. The gain
 error is taken against the gain at zero offset.
@@ -153,6 +197,6 @@ four decimals (-0.4561 dB at -15 mV, -0.1766 dB at zero, 0.4427 dB at 35 mV).
 With felbiquad_gm and felbiquad_cmfb simulated from their extracted layouts and the other blocks
 from their schematics, the same three runs gave -0.4573, -0.1779 and 0.4451 dB.
 
-The range stated in the README and held by row ``function_gain_input_cm`` is -10 mV to 30 mV, which
-leaves 5 mV at each end of the measured range for the extracted core and for mismatch, which this
+The range then stated, and still held by row ``function_gain_input_cm``, was -10 mV to 30 mV, which
+left 5 mV at each end of the measured range for the extracted core and for mismatch, which that
 sweep did not include.

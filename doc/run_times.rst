@@ -2,15 +2,15 @@ Run times
 =========
 
 The table gives the elapsed time of every testbench run in the ``signoff run`` of
-``signoff/felbiquad.toml`` inside ``.ci/run`` on a clean clone of commit ed75126, as
-``scripts/run_times.py build/signoff`` reads it from each run's command and log files, together with
-the two drawn cells' configurations (``gm_block``, ``cmfb_block``). Each run is one ngspice thread,
-eight ran side by side, and nothing else ran on the machine. The whole ``.ci/run`` took 1894 s
-(31.6 minutes) of wall time: 1598 s for the ``signoff run`` of the filter, 210 s for its three
-planted faults, and the rest for the builds, the tests and the configurations of the two drawn
-cells. The trim co-simulation is the longest run, 17.6 to 18.7 minutes a corner. The run is over the
-30 minutes that the specification aims at and stands in ``signoff/pending``. The failure note "CI over
-its 30 minutes" gives the cuts made and the trials that were dropped.
+``signoff/felbiquad.toml`` inside ``.ci/run`` on a clean clone of commit 9fb6e4e, as
+``scripts/run_times.py build/signoff`` reads it from each run's command and log files. Each run is
+one ngspice thread, eight ran side by side, and nothing else ran on the machine. The whole
+``.ci/run`` took 2580 s (43.0 minutes) of wall time: 2137 s for the ``signoff run`` of the filter,
+335 s for its three planted faults, and the rest for the builds, the tests and the configurations of
+the two drawn cells. The thd testbench holds the most run-minutes (15 runs) and the trim
+co-simulation the longest runs, up to 14.7 minutes a corner. The run is over the 30 minutes that
+the specification aims at and stands in ``signoff/pending``. The failure note "CI over its 30
+minutes" gives the cuts made and the trials that were dropped.
 
 .. list-table::
    :header-rows: 1
@@ -20,108 +20,113 @@ its 30 minutes" gives the cuts made and the trials that were dropped.
      - minutes, all runs
      - longest run, minutes
      - longest at
+   * - thd
+     - 15
+     - 48.4
+     - 3.9
+     - ff_hot
    * - trim
      - 3
-     - 54.6
-     - 18.7
-     - ff_hot_temp_27_vdd_3.3
-   * - thd
-     - 13
-     - 31.9
-     - 2.9
-     - tt_sample_2
+     - 43.9
+     - 14.7
+     - tt_temp_27_vdd_3.3
    * - slicer
      - 8
-     - 29.6
-     - 6.6
+     - 29.9
+     - 5.5
      - ss_cold
    * - function
      - 5
-     - 22.9
-     - 4.9
-     - tt_cmofs_-0.01
-   * - trim_ac
-     - 14
-     - 14.2
-     - 1.3
-     - tt_temp_27_vdd_3.3_sample_2
-   * - startup
-     - 3
-     - 12.3
-     - 4.3
+     - 27.0
+     - 5.8
      - ff_hot
+   * - trim_ac
+     - 17
+     - 22.0
+     - 1.6
+     - tt_temp_27_vdd_3.3_sample_2
    * - model
      - 3
-     - 11.5
-     - 4.0
+     - 16.0
+     - 6.4
+     - ff_hot
+   * - headroom
+     - 3
+     - 15.9
+     - 5.4
+     - ss_cold_cmofs_-0.05
+   * - startup
+     - 3
+     - 13.5
+     - 4.6
      - ff_hot
    * - tuning
      - 3
-     - 5.9
-     - 2.2
-     - tt
-   * - headroom
-     - 1
-     - 4.3
-     - 4.3
-     - ss_cold
-   * - power
-     - 1
-     - 3.6
-     - 3.6
-     - tt
+     - 8.6
+     - 3.4
+     - ff_hot
    * - cmfb
      - 3
-     - 3.2
-     - 1.2
-     - tt
-   * - flow
-     - 1
-     - 3.1
-     - 3.1
-     - tt
+     - 6.2
+     - 3.0
+     - ff_hot
+   * - gain_cm
+     - 3
+     - 6.1
+     - 2.9
+     - ff_hot
    * - hold
      - 3
-     - 2.9
-     - 1.1
-     - tt_temp_27_vdd_3.3
+     - 5.9
+     - 2.2
+     - ff_hot_temp_27_vdd_3.3
+   * - cm_static
+     - 3
+     - 4.9
+     - 2.1
+     - ff_hot
+   * - power
+     - 1
+     - 4.4
+     - 4.4
+     - tt
    * - gm_dc
      - 3
-     - 2.5
-     - 1.0
+     - 4.3
+     - 1.5
      - tt
    * - noise
      - 3
-     - 2.0
-     - 0.8
+     - 4.0
+     - 1.5
+     - ff_hot
+   * - flow
+     - 1
+     - 3.7
+     - 3.7
      - tt
-   * - gm_block
-     - 3
-     - 0.5
-     - 0.2
-     - ss_cold
+   * - startup_drive
+     - 1
+     - 2.2
+     - 2.2
+     - tt
    * - logic
      - 1
-     - 0.3
-     - 0.3
+     - 0.5
+     - 0.5
      - tt
    * - thd_floor
      - 3
-     - 0.1
+     - 0.0
      - 0.0
      - tt
-   * - cmfb_block
-     - 3
-     - 0.0
-     - 0.0
-     - ss_cold
    * - reset
      - 1
      - 0.0
      - 0.0
      - tt
    * - all
-     - 78
-     - 205.3
+     - 86
+     - 267.6
      -
      -

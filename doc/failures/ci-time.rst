@@ -121,3 +121,13 @@ Tried and dropped:
    * - KLU instead of the default sparse solver
      - a 0.1 ms trim run had reached 15 us after three times as long as the default solver took
        for the whole 0.1 ms
+
+The balanced circuit of 9fb6e4e added thirteen rows and five testbenches, and its clean-clone
+``.ci/run`` took 43.0 minutes: 2137 s for the ``signoff run`` of the filter (86 runs, 267.6
+run-minutes), 335 s for its three planted faults. Runs at ff_hot took longer than the same runs at tt
+(2.9 against 1.2 minutes for ``gain_cm``), because most of their operating points at ff_hot now need
+source stepping after both gmin stepping methods fail (nine times in one ``gain_cm`` run). The trim
+co-simulation runs on the ADC sampler's averaged equivalent, which took 42,730 time points and
+14.1 minutes at tt against 60,118 points and 19.7 minutes with the running sampler, at the same code
+34 (``signoff sim`` of ``trim`` on f7d7af1). The next cuts are the operating point at ff_hot and the
+thd testbench's 15 runs (48 run-minutes).
