@@ -7,8 +7,9 @@ from 3.3 V sg13_hv MOS, and it holds THD at 1.0 Vpp differential under -40 dBc w
 cutoff is trimmed once in production by a 6-bit code.
 
 The input pair drives transconductor Gm1 into integrator node 1, where the capacitor C1 and the
-first CMFB amplifier sit. Gm3 carries node 1 into node 2, which holds C2 and the second CMFB
-amplifier and is itself the output. Gm2 feeds node 2 back into node 1 with inverted sign, and Gm4
+first CMFB amplifier, which holds it at pin vcm, sit. Gm3 carries node 1 into node 2, which holds C2
+and the second CMFB amplifier and is itself the output. The second CMFB holds node 2 at the input's
+own common mode, so the passband gain does not follow the driver's common mode. Gm2 feeds node 2 back into node 1 with inverted sign, and Gm4
 damps node 2 on itself. Each transconductor is a tail-less pseudo-differential pair of composite
 NMOS-PMOS transistors, and an auxiliary pair biased between weak and strong inversion cancels its
 cubic term. A cascode bias mirror runs from the 1 uA bench current at pin ibias and makes vcm and the
@@ -91,9 +92,9 @@ Operating conditions
      -
      - uA
    * - input common mode, against pin vcm
-     - -10
+     - -50
      -
-     - 30
+     - 50
      - mV
    * - input amplitude for the THD figure
      -
@@ -114,7 +115,7 @@ Results
 -------
 
 Every figure in the table comes from the ``signoff run`` inside ``.ci/run`` on a clean clone of
-commit ed75126 (the clean-clone CI run of ed75126), whose ``values.csv`` and ``table.md``
+commit 9fb6e4e (the clean-clone CI run of 9fb6e4e), whose ``values.csv`` and ``table.md``
 ``scripts/datasheet.py`` reads. The filter testbenches search their
 code at 27 C and 3.3 V with the corner's process and passives, then hold it at the corner's
 temperature and supply. The worst figure is the one with the least margin to its limit, and the
@@ -153,10 +154,10 @@ Power
      - supply power, tt
      - basis
    * - in use, trim_en low, 1.0 Vpp at 1 kHz
-     - 107.9 uW
-     - row ``power`` of the clean-clone CI run of ed75126, extracted core
+     - 106.8 uW
+     - row ``power`` of the clean-clone CI run of 9fb6e4e, extracted core
    * - trim, trim_en high, 1.0 Vpp at 10 kHz
-     - 114.8 uW
+     - 113.9 uW
      - ``trim_supply_uw``, which the ``power`` testbench prints beside its row, in the same run, over
        0.1 to 0.3 ms with both slicers on
 
@@ -165,13 +166,13 @@ Both figures count vdd, vddl and the 1 uA bench current at the voltage of pin ib
 Input common-mode range
 -----------------------
 
-The input must be driven within -10 mV to 30 mV of the common mode of pin vcm. Each transconductor's
-gm follows its own input common mode, so an offset changes the passband gain, and this range keeps
-the 1 kHz gain within +-0.5 dB and THD at 1.0 Vpp under -40 dBc. Row ``function_gain_input_cm`` holds
-the two ends in the clean-clone CI run of ed75126 on the extracted core. The sweep behind the range
-was run at tt on the schematic by ``make input-cm`` on commit cdca054 and gave -15 mV to 35 mV, so
-the stated range leaves 5 mV at each end for the extracted core and for mismatch (see Input
-common-mode range, Results).
+The input must be driven within 50 mV of the common mode of pin vcm. Each transconductor's gm
+follows its own input common mode, and the second CMFB holds node 2 at the input's common mode, so
+Gm1, Gm2 and Gm4 follow the driver together and the passband gain stays flat. Over that range the
+1 kHz gain stays within -0.007 to -0.003 dB at every corner (row ``gain_input_cm_wide``), THD at
+1.0 Vpp at or below -77.5 dBc at tt (row ``thd_input_cm``) and the least saturation margin at 65.0 mV
+or more at ss_cold (row ``headroom_input_cm``), all in the clean-clone CI run of 9fb6e4e on the
+extracted core (see Input common-mode range, Results).
 
 Trim procedure
 --------------
@@ -197,8 +198,8 @@ its Q, and at the Butterworth Q that frequency is the -3 dB cutoff.
 Fail means that the engine could not accept a code, and the trim pins return to code 32. It is
 asserted when either sign shows no rising edge for two tone periods (no tone, trim_en low, a stuck
 slicer or a wrong clock), when the last two codes do not straddle -90 degrees within an eighth of a
-tone period (each may miss it by two counts, the reading's own spread), or when code 63 still lags
-too much. The last two cases mean that the part's cutoff lies
+tone period (each may miss it by two counts, the reading's own spread), or when code 0 or 63 misses
+the target by more than two counts on its far side. The last two cases mean that the part's cutoff lies
 outside the range that the code can reach, or that the phase reading was corrupted. After a fail the
 tone, the clock and trim_en should be checked and the trim run once more. A part that fails again
 cannot be trimmed into the specification's +-3% and is rejected. The engine's states, parameters and
@@ -210,17 +211,17 @@ Curves
 .. figure:: plot_trim_cutoff.png
 
    Cutoff at 27 C and 3.3 V after trim, from rows ``trim_cutoff``, ``trim_cutoff_mismatch`` and
-   ``trim_cutoff_mismatch_corners`` of the clean-clone CI run of ed75126, extracted core. Filled
+   ``trim_cutoff_mismatch_corners`` of the clean-clone CI run of 9fb6e4e, extracted core. Filled
    points are the production trim through the slicers with the engine under co-simulation (MEASURE =
    2), open points the code nearest -90 degrees by ``.ac`` over fixed-seed mismatch samples. Each
-   point appears twice, with the ADC sampler tracking and holding. The dashed lines are the
+   cutoff is read with the running ADC sampler's averaged load. The dashed lines are the
    specification's limits.
 
 .. figure:: plot_response.png
 
    Differential gain at tt at codes 0, 16, 32, 48 and 63 and at the trimmed code, ``.ac`` with the
-   sampler tracking. From testbench ``curves_response`` of the make curves run on the design of
-   a88a3ff, extracted core.
+   running sampler's averaged load. From testbench ``curves_response`` of the make curves run on the design of
+   9fb6e4e, extracted core.
 
 The table gives the -3 dB cutoff of each code at each corner from the same run. Every code is held at
 the corner's own temperature and supply, so the trimmed line shows the cutoff of the code found at
@@ -231,7 +232,7 @@ the corner's own temperature and supply, so the trimmed line shows the cutoff of
 .. figure:: plot_noise.png
 
    Input-referred noise density at the trimmed code, from ``.noise`` in testbench ``curves_noise`` of
-   the make curves run on the design of a88a3ff, extracted core. The sampler is held tracking, so its
+   the make curves run on the design of 9fb6e4e, extracted core. The sampler is held tracking, so its
    sampled noise is not included and the curves are an estimate from ``.noise``. Their integral from
    1 Hz to 10 kHz is row ``noise``.
 

@@ -1,9 +1,9 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CURVES_DIR ?= build/curves
-CURVES_LABEL ?= make curves run on the design of a88a3ff
-DATASHEET_RUN ?= build/datasheet/ci_ed75126
-DATASHEET_LABEL ?= clean-clone CI run of ed75126
+CURVES_LABEL ?= make curves run on the design of 9fb6e4e
+DATASHEET_RUN ?= build/datasheet/ci_9fb6e4e
+DATASHEET_LABEL ?= clean-clone CI run of 9fb6e4e
 DATASHEET_THD ?= $(foreach corner,tt ss_cold ff_hot,--thd $(corner)=build/model/model_$(corner)_sweep.txt)
 
 .PHONY: curves datasheet datasheet-test
