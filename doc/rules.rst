@@ -130,9 +130,10 @@ the script's figures and exit status against known answers.
 Results
 -------
 
-The figures below are from ``make rules`` on the cells that ``make layout`` wrote from the first
-drawn versions of ``layout/felbiquad_gm.tcl`` and ``layout/felbiquad_cmfb.tcl``. The run took 6 s
-and 2 s. No wide Metal1 line has a neighbour over a run above 1 um, and neither cell has a very wide
+The figures below are from ``make rules`` on the cells that ``make layout`` wrote from
+``layout/felbiquad_gm.tcl`` and ``layout/felbiquad_cmfb.tcl`` of commit 9fb6e4e, redrawn for the
+balanced common mode. The table is copied from its output, not generated, so it must be renewed with every
+redraw until make writes it. No wide Metal1 line has a neighbour over a run above 1 um, and neither cell has a very wide
 line or any TopMetal2.
 
 .. list-table:: rule figures on the drawn cells
@@ -145,17 +146,17 @@ line or any TopMetal2.
      - 0
      - 0
    * - ``lub_areas`` / ``lub_ties``
-     - 24 / 26
-     - 17 / 17
+     - 26 / 28
+     - 22 / 22
    * - ``lub_worst_um``
      - 1.94
-     - 1.44
+     - 2.44
    * - ``metal1_wide_lines``
-     - 56
-     - 21
+     - 60
+     - 27
    * - ``metal2to5_wide_lines``
-     - 69
-     - 29
+     - 73
+     - 32
    * - ``metal2to5_wide_space_um``
      - 0.7
      - 0.7
