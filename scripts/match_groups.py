@@ -35,9 +35,12 @@ GROUPS = {
     "gm_nmos_mirror": ("felbiquad_gm", ["xndiode", "xnslave"]),
     "gm_nmos_cascode": ("felbiquad_gm", ["xnscas"]),
     "gm_cm_trim": ("felbiquad_gm", ["xfix", "xtrim"]),
-    "cmfb_tails": ("felbiquad_cmfb", ["xta", "xtb"]),
+    "gm_cm_trim_cascode": ("felbiquad_gm", ["xfcas", "xtcas"]),
+    "cmfb_tails": ("felbiquad_cmfb", ["xta ", "xtb "]),
+    "cmfb_tail_cascode": ("felbiquad_cmfb", ["xtac", "xtbc"]),
     "cmfb_pairs": ("felbiquad_cmfb", ["xa1", "xa2", "xb1", "xb2"]),
-    "cmfb_mirror": ("felbiquad_cmfb", ["xpd", "xps", "xnd"]),
+    "cmfb_mirror": ("felbiquad_cmfb", ["xpd ", "xps ", "xpx", "xnd "]),
+    "cmfb_mirror_cascode": ("felbiquad_cmfb", ["xpdc", "xpsc", "xndc"]),
     "bias": ("felbiquad_bias", [""]),
     "dac": ("felbiquad_dac", [""]),
     "capacitors": ("felbiquad_core", ["xc1", "xc2"]),
@@ -58,7 +61,8 @@ def masked(text, group):
             cell = None
         match = DEVICE.match(line)
         if match and group != "all":
-            inside = any(cell == keep_cell and any(match.group(1).startswith(prefix) for prefix in prefixes)
+            # a prefix that ends in a space names one instance exactly
+            inside = any(cell == keep_cell and any((match.group(1) + " ").startswith(prefix) for prefix in prefixes)
                          for keep_cell, prefixes in keep)
             if not inside:
                 line += " mm_ok=0"
