@@ -131,3 +131,6 @@ co-simulation runs on the ADC sampler's averaged equivalent, which took 42,730 t
 14.1 minutes at tt against 60,118 points and 19.7 minutes with the running sampler, at the same code
 34 (``signoff sim`` of ``trim`` on f7d7af1). The next cuts are the operating point at ff_hot and the
 thd testbench's 15 runs (48 run-minutes).
+Skipping gmin stepping (``gminsteps=0`` in the configuration's options) took ``gain_cm`` at ff_hot
+3.3 minutes at the same code, one operating point falling through to a transient one, so it gave no
+gain and was dropped (``signoff sim`` on a copy of the configuration, two runs beside the CI run).
