@@ -2,8 +2,8 @@ Trim
 ====
 
 The cutoff is trimmed in production at 27 C and 3.3 V. The tester drives a 10 kHz differential tone
-of 1.0 Vpp at the common mode of pin vcm, slices the tone and the differential output at zero with
-two comparators of its own, and runs the trim engine ``felbiquad_trim`` on a 2.5625 MHz clock. That
+of 1.0 Vpp at the common mode of pin vcm, slices the tone and node 2 at zero with the macro's two
+slicers (in_sign and out_sign), and runs the trim engine ``felbiquad_trim`` on a 2.5625 MHz clock. That
 clock gives 256.25 counts a tone period, so successive edges walk a quarter count and a sum over
 several periods resolves a fraction of a count. The code the engine returns is written to the trim
 pins and held for the life of the part.
