@@ -241,9 +241,10 @@ the corner's own temperature and supply, so the trimmed line shows the cutoff of
    THD at 1 kHz against the differential input amplitude at each corner's trimmed code, from the
    real-number model (``make model-thd-sweep`` on the parameter files that ``make model-params``
    wrote from the extracted core). At 1.0 Vpp the model reads 10.2 dB less distortion than the
-   transistors at tt and lies within 3.0 dB of them at ss_cold and ff_hot (row ``model_thd``,
-   unmet), so at tt the curve understates THD. Above 1.0 Vpp it extrapolates fits made over +-0.5 V.
-   The dashed line is the specification's limit.
+   transistors at tt and lies 2.8 dB (ss_cold) and 3.0 dB (ff_hot) from them (row ``model_thd``,
+   unmet at tt and ff_hot, testbench ``model`` in the clean-clone CI run of 9fb6e4e, model against
+   extracted core), so at tt the curve understates THD. Above 1.0 Vpp it extrapolates fits made over
+   +-0.5 V. The dashed line is the specification's limit.
 
 Area
 ----
